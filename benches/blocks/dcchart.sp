@@ -1,0 +1,35 @@
+* dcchart: DC levels of every section and Vds - Vdsat of every MOS device
+* inputs at 0.60 V common mode through 50 ohm a side; codes 3'b011 and 3'b100
+.include header.sp
+vdd vdd 0 {vdd}
+vss vss 0 0
+vcm cmi 0 0.6
+rsp cmi inp 50
+rsn cmi inn 50
+ib vdd ibias 100u
+vc2 ctune2 0 0
+vc1 ctune1 0 {vdd}
+vc0 ctune0 0 {vdd}
+vr2 rtune2 0 {vdd}
+vr1 rtune1 0 0
+vr0 rtune0 0 0
+xdut inp inn outp outn ibias ctune2 ctune1 ctune0 rtune2 rtune1 rtune0 vdd vss reef_delay
+clp outp 0 1p
+cln outn 0 1p
+rlp outp 0 10k
+rln outn 0 10k
+.control
+set num_threads=1
+set width=400
+op
+echo "levels"
+print inp xdut.xp xdut.xs1.np xdut.o1p
+print xdut.xs2.x1p xdut.xs2.n1p xdut.xs2.xhp.b1 xdut.xs2.xhp.x3 xdut.m2p xdut.o2p
+print xdut.xs3.x1p xdut.xs3.n1p xdut.xs3.xhp.b1 xdut.xs3.xhp.x3 xdut.m3p xdut.o3p
+print xdut.xs4.x1p xdut.xs4.n1p xdut.xs4.xhp.b1 xdut.xs4.xhp.x3 xdut.m4p xdut.o4p outp
+print xdut.vbn xdut.vbp xdut.vbc xdut.vcm xdut.vrl
+print -i(vdd)
+echo "devices"
+show all : ids vgs vds vdss vth
+.endc
+.end

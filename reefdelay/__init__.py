@@ -1,0 +1,1 @@
+"""Reef-delay filter tooling."""
