@@ -33,8 +33,8 @@ Figures are from the schematic netlist at tt unless a corner is named.
      - serious
      - Gm1 has no fold. A continuous offset servo injects at S1's X nodes, with its
        corner at most 50 kHz.
-     - Row offset (30 samples) and row loop_pm for the servo. Three samples at
-       tt gave 3 sigma within 4.8 mV, and the servo has 88.7 degrees of margin.
+     - Row offset (30 samples), met with -5.5 to +6.0 mV at 3 sigma, and row
+       loop_pm, where the servo has 88.7 degrees of margin at tt.
    * - R3
      - Fold diode, common-gate device and sink do not stack in 1.08 V at ss_cold.
      - serious
@@ -62,7 +62,7 @@ Figures are from the schematic netlist at tt unless a corner is named.
      - Node 1 and B2's output sit at the same level, so R4 carries no DC current.
        Gm1 branches carry at least 0.16 mA and B2 at least 0.7 mA.
      - Row hd3. It is pending, because node 2 sits 60 mV above its sink's Vdsat
-       and clips at 400 mVpp. The B2 block bench is not built yet.
+       and clips at 400 mVpp (-22 dBc at tt). The B2 block bench is not built yet.
    * - R7
      - S1's common mode had no resistive path, so its cmfb had 9 to 33 degrees of
        margin.
@@ -101,7 +101,7 @@ Figures are from the schematic netlist at tt unless a corner is named.
      - Resistors give 27 nV/rtHz and undegenerated current sources add more.
      - minor
      - Stretch row. Degenerate current sources where headroom allows.
-     - Row noise (stretch), 128 nV/rtHz at tt, printed unmet.
+     - Row noise (stretch), 135 nV/rtHz at tt, printed unmet.
    * - C1
      - The startup bench passes a filter that never starts: a dead constant-gm
        cell leaves both outputs near 0 V, which settle at once.

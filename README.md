@@ -32,16 +32,17 @@ is printed by the named bench under `signoff sim signoff/reef_delay.toml BENCH -
 | fc_untrimmed | -0.82 % at reset codes | reported | trim | stretch |
 | gd_ripple | 0.87 % | at most 5 % | trim | met at tt |
 | passband_gain | +0.10 dB at 1 MHz | within 0.5 dB | trim | met at tt |
-| hd3 | -15.1 dBc at 369 mVpp (400 mVpp not reached) | at most -42 dBc | hd3 | missed |
-| offset | mean +/- 3 sigma within 4.8 mV (3 samples; CI runs 30) | 3 sigma within 15 mV | offset | met at tt |
-| loop_pm | 74.0 degrees worst over the four cmfb loops, 88.7 degrees for the servo | at least 55 degrees | stability | met at tt |
-| pf_loop_gain | 0.50 to 0.64 over seven loops | at most 0.8 | stability | met at tt |
+| hd3 | -22.0 dBc at 381 mVpp (400 mVpp not reached) | at most -42 dBc | hd3 | missed |
+| offset | -5.5 to +6.0 mV (mean +/- 3 sigma, 30 samples) | 3 sigma within 15 mV | offset | met |
+| loop_pm | 75.5 degrees worst over the four cmfb loops, 88.7 degrees for the servo | at least 55 degrees | stability | met at tt |
+| pf_loop_gain | 0.50 to 0.66 over seven loops | at most 0.8 | stability | met, 0.72 at worst at ff_cold |
 | startup | 1.8 us (100 ns ramp), 10.2 us (10 us ramp) | at most 20 us | startup | met at tt |
 | power | 21.2 mW | at most 24 mW | power | met |
-| noise | 128 nV/rtHz at 10 MHz | at most 60 nV/rtHz | noise | stretch, unmet |
+| noise | 135 nV/rtHz at 10 MHz | at most 60 nV/rtHz | noise | stretch, unmet |
 
-The rows that are not met, and every part not built yet, are listed with their reasons
-in `signoff/pending`. The first circuit does not yet work at ss_cold and ss_hot (see
+The figures are those of the CI run of this landing (`.ci/run`, 5 min 48 s of wall time
+on 8 cores, last line `SIGNOFF OPEN`). The rows that are not met, and every part not
+built yet, are listed with their reasons in `signoff/pending`. The first circuit does not yet work at ss_cold and ss_hot (see
 `doc/design_notes.rst`), so every row at those corners is open.
 
 ![Response at tt](doc/response_tt.png)
