@@ -28,9 +28,11 @@ Node 2 sits at about 0.3 V because B2 is a PMOS follower that must land near the
 section output level. The node-2 sink's Vdsat is 0.2 V, so its gds is high (node 2
 reads 11 kohm against the 400 kohm of the plan) and it leaves saturation on the
 negative peaks at 400 mVpp. HD3 at 25 MHz is -22 dBc at tt, and most of it is made
-in the biquads' node 2. This is open. The fix needs a node-2 stage with
-more headroom (the positive-feedback output stage of the source paper, or a lower
-Vdsat sink with its own bias line).
+in the biquads' node 2. A narrower B2 was tried first, but node 2 sits one Vsg
+below the section output, so the larger Vsg moved node 2 down and the change was
+reverted. This is open. The fix needs a node-2 stage with more headroom (the
+positive-feedback output stage of the source paper, or a lower Vdsat sink with its
+own bias line).
 
 Output common mode above its window
 -----------------------------------
