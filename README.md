@@ -40,10 +40,11 @@ is printed by the named bench under `signoff sim signoff/reef_delay.toml BENCH -
 | power | 21.2 mW | at most 24 mW | power | met |
 | noise | 135 nV/rtHz at 10 MHz | at most 60 nV/rtHz | noise | stretch, unmet |
 
-The figures are those of the CI run of this landing (`.ci/run`, 5 min 48 s of wall time
-on 8 cores, last line `SIGNOFF OPEN`). The rows that are not met, and every part not
-built yet, are listed with their reasons in `signoff/pending`. The first circuit does not yet work at ss_cold and ss_hot (see
-`doc/design_notes.rst`), so every row at those corners is open.
+The same figures were printed by the whole `.ci/run` of this landing on a clean clone
+(5 min 48 s of wall time on 8 cores, last line `SIGNOFF OPEN`). The rows that are not
+met, and every part not built yet, are listed with their reasons in `signoff/pending`.
+The first circuit does not yet work at ss_cold and ss_hot (see `doc/design_notes.rst`),
+so every row at those corners is open.
 
 ![Response at tt](doc/response_tt.png)
 
