@@ -1,4 +1,5 @@
 * stability: loop margins and positive-feedback loop gains
+* written by tools/gen_stability.py; regenerate with make decks
 .include ../cells/bqhalf.spice
 .include ../cells/sec1.spice
 .include ../cells/sec2.spice
@@ -16,28 +17,23 @@ vr2 rtune2 0 {vdd}
 vr1 rtune1 0 0
 vr0 rtune0 0 0
 
-* measure sec1's cmfb loop in filter copy a
+* filter copy a: s1 loop broken
 ripa cmi inp_a 50
 rina cmi inn_a 50
 iba vdd ibias_a 100u
-xbias_a ibias_a vbn_a vbp_a vbc_a vcm_a vrl_a vdd vss bias
+xbias_a ibias_a vbn_a vbp_a vbx_a vbfp_a vbl_a vref_a vrl_a vdd vss bias
 xtune_a ctune0 ctune1 ctune2 rtune0 rtune1 rtune2 ct0_a ct1_a ct2_a rt0_a rt1_a rt2_a rtb0_a rtb1_a rtb2_a vdd vss tunedrv
-xs1_a inp_a inn_a o1p_a o1n_a xp_a xn_a cmp_a cmn_a ct0_a ct1_a ct2_a rt0_a rt1_a rt2_a rtb0_a rtb1_a rtb2_a vbn_a vbp_a vrl_a vcm_a vdd vss sec1
-xs2_a o1p_a o1n_a o2p_a o2n_a m2p_a m2n_a o2p_a o2n_a ct0_a ct1_a ct2_a rt0_a rt1_a rt2_a rtb0_a rtb1_a rtb2_a vbn_a vbp_a vbc_a vcm_a vdd vss sec2
-xs3_a o2p_a o2n_a o3p_a o3n_a m3p_a m3n_a o3p_a o3n_a ct0_a ct1_a ct2_a rt0_a rt1_a rt2_a rtb0_a rtb1_a rtb2_a vbn_a vbp_a vbc_a vcm_a vdd vss sec3
-xs4_a o3p_a o3n_a o4p_a o4n_a m4p_a m4n_a o4p_a o4n_a ct0_a ct1_a ct2_a rt0_a rt1_a rt2_a rtb0_a rtb1_a rtb2_a vbn_a vbp_a vbc_a vcm_a vdd vss sec4
-xop_a m4p_a outp_a vbp_a vbn_a vdd vss outbuf
-xon_a m4n_a outn_a vbp_a vbn_a vdd vss outbuf
+xs1_a inp_a inn_a o1p_a o1n_a xp_a xn_a cmp_a cmn_a ct0_a ct1_a ct2_a rt0_a rt1_a rt2_a rtb0_a rtb1_a rtb2_a ibias_a vbn_a vbp_a vbx_a vbl_a vref_a vrl_a vdd vss sec1
+xs2_a o1p_a o1n_a o2p_a o2n_a o2p_a o2n_a ct0_a ct1_a ct2_a rt0_a rt1_a rt2_a rtb0_a rtb1_a rtb2_a ibias_a vbn_a vbp_a vbx_a vbl_a vref_a vrl_a vdd vss sec2
+xs3_a o2p_a o2n_a o3p_a o3n_a o3p_a o3n_a ct0_a ct1_a ct2_a rt0_a rt1_a rt2_a rtb0_a rtb1_a rtb2_a ibias_a vbn_a vbp_a vbx_a vbl_a vref_a vrl_a vdd vss sec3
+xs4_a o3p_a o3n_a o4p_a o4n_a o4p_a o4n_a ct0_a ct1_a ct2_a rt0_a rt1_a rt2_a rtb0_a rtb1_a rtb2_a ibias_a vbn_a vbp_a vbx_a vbl_a vref_a vrl_a vdd vss sec4
+xob_a o4n_a o4p_a outp_a outn_a ibias_a vref_a vdd vss outbuf
 xsv_a outp_a outn_a xp_a xn_a vbp_a vdd vss servo
-xw1_a vbn_a vss cparasitic c=20f
-xw2_a vbp_a vss cparasitic c=20f
-xw3_a vbc_a vss cparasitic c=20f
-xw4_a vcm_a vss cparasitic c=20f
 clpa outp_a 0 1p
 clna outn_a 0 1p
 rlpa outp_a 0 10k
 rlna outn_a 0 10k
-* insert a series source and a shunt current source in each sensing line
+* series source and shunt current source in each sensing line
 vmpa o1p_a jp_a 0
 vvpa cmp_a jp_a dc 0 ac 1
 iipa 0 jp_a dc 0 ac 0
@@ -45,28 +41,23 @@ vmna o1n_a jn_a 0
 vvna cmn_a jn_a dc 0 ac 1
 iina 0 jn_a dc 0 ac 0
 
-* measure sec2's cmfb loop in filter copy b
+* filter copy b: s2 loop broken
 ripb cmi inp_b 50
 rinb cmi inn_b 50
 ibb vdd ibias_b 100u
-xbias_b ibias_b vbn_b vbp_b vbc_b vcm_b vrl_b vdd vss bias
+xbias_b ibias_b vbn_b vbp_b vbx_b vbfp_b vbl_b vref_b vrl_b vdd vss bias
 xtune_b ctune0 ctune1 ctune2 rtune0 rtune1 rtune2 ct0_b ct1_b ct2_b rt0_b rt1_b rt2_b rtb0_b rtb1_b rtb2_b vdd vss tunedrv
-xs1_b inp_b inn_b o1p_b o1n_b xp_b xn_b o1p_b o1n_b ct0_b ct1_b ct2_b rt0_b rt1_b rt2_b rtb0_b rtb1_b rtb2_b vbn_b vbp_b vrl_b vcm_b vdd vss sec1
-xs2_b o1p_b o1n_b o2p_b o2n_b m2p_b m2n_b cmp_b cmn_b ct0_b ct1_b ct2_b rt0_b rt1_b rt2_b rtb0_b rtb1_b rtb2_b vbn_b vbp_b vbc_b vcm_b vdd vss sec2
-xs3_b o2p_b o2n_b o3p_b o3n_b m3p_b m3n_b o3p_b o3n_b ct0_b ct1_b ct2_b rt0_b rt1_b rt2_b rtb0_b rtb1_b rtb2_b vbn_b vbp_b vbc_b vcm_b vdd vss sec3
-xs4_b o3p_b o3n_b o4p_b o4n_b m4p_b m4n_b o4p_b o4n_b ct0_b ct1_b ct2_b rt0_b rt1_b rt2_b rtb0_b rtb1_b rtb2_b vbn_b vbp_b vbc_b vcm_b vdd vss sec4
-xop_b m4p_b outp_b vbp_b vbn_b vdd vss outbuf
-xon_b m4n_b outn_b vbp_b vbn_b vdd vss outbuf
+xs1_b inp_b inn_b o1p_b o1n_b xp_b xn_b o1p_b o1n_b ct0_b ct1_b ct2_b rt0_b rt1_b rt2_b rtb0_b rtb1_b rtb2_b ibias_b vbn_b vbp_b vbx_b vbl_b vref_b vrl_b vdd vss sec1
+xs2_b o1p_b o1n_b o2p_b o2n_b cmp_b cmn_b ct0_b ct1_b ct2_b rt0_b rt1_b rt2_b rtb0_b rtb1_b rtb2_b ibias_b vbn_b vbp_b vbx_b vbl_b vref_b vrl_b vdd vss sec2
+xs3_b o2p_b o2n_b o3p_b o3n_b o3p_b o3n_b ct0_b ct1_b ct2_b rt0_b rt1_b rt2_b rtb0_b rtb1_b rtb2_b ibias_b vbn_b vbp_b vbx_b vbl_b vref_b vrl_b vdd vss sec3
+xs4_b o3p_b o3n_b o4p_b o4n_b o4p_b o4n_b ct0_b ct1_b ct2_b rt0_b rt1_b rt2_b rtb0_b rtb1_b rtb2_b ibias_b vbn_b vbp_b vbx_b vbl_b vref_b vrl_b vdd vss sec4
+xob_b o4n_b o4p_b outp_b outn_b ibias_b vref_b vdd vss outbuf
 xsv_b outp_b outn_b xp_b xn_b vbp_b vdd vss servo
-xw1_b vbn_b vss cparasitic c=20f
-xw2_b vbp_b vss cparasitic c=20f
-xw3_b vbc_b vss cparasitic c=20f
-xw4_b vcm_b vss cparasitic c=20f
 clpb outp_b 0 1p
 clnb outn_b 0 1p
 rlpb outp_b 0 10k
 rlnb outn_b 0 10k
-* insert a series source and a shunt current source in each sensing line
+* series source and shunt current source in each sensing line
 vmpb o2p_b jp_b 0
 vvpb cmp_b jp_b dc 0 ac 1
 iipb 0 jp_b dc 0 ac 0
@@ -74,28 +65,23 @@ vmnb o2n_b jn_b 0
 vvnb cmn_b jn_b dc 0 ac 1
 iinb 0 jn_b dc 0 ac 0
 
-* measure sec3's cmfb loop in filter copy c
+* filter copy c: s3 loop broken
 ripc cmi inp_c 50
 rinc cmi inn_c 50
 ibc vdd ibias_c 100u
-xbias_c ibias_c vbn_c vbp_c vbc_c vcm_c vrl_c vdd vss bias
+xbias_c ibias_c vbn_c vbp_c vbx_c vbfp_c vbl_c vref_c vrl_c vdd vss bias
 xtune_c ctune0 ctune1 ctune2 rtune0 rtune1 rtune2 ct0_c ct1_c ct2_c rt0_c rt1_c rt2_c rtb0_c rtb1_c rtb2_c vdd vss tunedrv
-xs1_c inp_c inn_c o1p_c o1n_c xp_c xn_c o1p_c o1n_c ct0_c ct1_c ct2_c rt0_c rt1_c rt2_c rtb0_c rtb1_c rtb2_c vbn_c vbp_c vrl_c vcm_c vdd vss sec1
-xs2_c o1p_c o1n_c o2p_c o2n_c m2p_c m2n_c o2p_c o2n_c ct0_c ct1_c ct2_c rt0_c rt1_c rt2_c rtb0_c rtb1_c rtb2_c vbn_c vbp_c vbc_c vcm_c vdd vss sec2
-xs3_c o2p_c o2n_c o3p_c o3n_c m3p_c m3n_c cmp_c cmn_c ct0_c ct1_c ct2_c rt0_c rt1_c rt2_c rtb0_c rtb1_c rtb2_c vbn_c vbp_c vbc_c vcm_c vdd vss sec3
-xs4_c o3p_c o3n_c o4p_c o4n_c m4p_c m4n_c o4p_c o4n_c ct0_c ct1_c ct2_c rt0_c rt1_c rt2_c rtb0_c rtb1_c rtb2_c vbn_c vbp_c vbc_c vcm_c vdd vss sec4
-xop_c m4p_c outp_c vbp_c vbn_c vdd vss outbuf
-xon_c m4n_c outn_c vbp_c vbn_c vdd vss outbuf
+xs1_c inp_c inn_c o1p_c o1n_c xp_c xn_c o1p_c o1n_c ct0_c ct1_c ct2_c rt0_c rt1_c rt2_c rtb0_c rtb1_c rtb2_c ibias_c vbn_c vbp_c vbx_c vbl_c vref_c vrl_c vdd vss sec1
+xs2_c o1p_c o1n_c o2p_c o2n_c o2p_c o2n_c ct0_c ct1_c ct2_c rt0_c rt1_c rt2_c rtb0_c rtb1_c rtb2_c ibias_c vbn_c vbp_c vbx_c vbl_c vref_c vrl_c vdd vss sec2
+xs3_c o2p_c o2n_c o3p_c o3n_c cmp_c cmn_c ct0_c ct1_c ct2_c rt0_c rt1_c rt2_c rtb0_c rtb1_c rtb2_c ibias_c vbn_c vbp_c vbx_c vbl_c vref_c vrl_c vdd vss sec3
+xs4_c o3p_c o3n_c o4p_c o4n_c o4p_c o4n_c ct0_c ct1_c ct2_c rt0_c rt1_c rt2_c rtb0_c rtb1_c rtb2_c ibias_c vbn_c vbp_c vbx_c vbl_c vref_c vrl_c vdd vss sec4
+xob_c o4n_c o4p_c outp_c outn_c ibias_c vref_c vdd vss outbuf
 xsv_c outp_c outn_c xp_c xn_c vbp_c vdd vss servo
-xw1_c vbn_c vss cparasitic c=20f
-xw2_c vbp_c vss cparasitic c=20f
-xw3_c vbc_c vss cparasitic c=20f
-xw4_c vcm_c vss cparasitic c=20f
 clpc outp_c 0 1p
 clnc outn_c 0 1p
 rlpc outp_c 0 10k
 rlnc outn_c 0 10k
-* insert a series source and a shunt current source in each sensing line
+* series source and shunt current source in each sensing line
 vmpc o3p_c jp_c 0
 vvpc cmp_c jp_c dc 0 ac 1
 iipc 0 jp_c dc 0 ac 0
@@ -103,28 +89,23 @@ vmnc o3n_c jn_c 0
 vvnc cmn_c jn_c dc 0 ac 1
 iinc 0 jn_c dc 0 ac 0
 
-* measure sec4's cmfb loop in filter copy d
+* filter copy d: s4 loop broken
 ripd cmi inp_d 50
 rind cmi inn_d 50
 ibd vdd ibias_d 100u
-xbias_d ibias_d vbn_d vbp_d vbc_d vcm_d vrl_d vdd vss bias
+xbias_d ibias_d vbn_d vbp_d vbx_d vbfp_d vbl_d vref_d vrl_d vdd vss bias
 xtune_d ctune0 ctune1 ctune2 rtune0 rtune1 rtune2 ct0_d ct1_d ct2_d rt0_d rt1_d rt2_d rtb0_d rtb1_d rtb2_d vdd vss tunedrv
-xs1_d inp_d inn_d o1p_d o1n_d xp_d xn_d o1p_d o1n_d ct0_d ct1_d ct2_d rt0_d rt1_d rt2_d rtb0_d rtb1_d rtb2_d vbn_d vbp_d vrl_d vcm_d vdd vss sec1
-xs2_d o1p_d o1n_d o2p_d o2n_d m2p_d m2n_d o2p_d o2n_d ct0_d ct1_d ct2_d rt0_d rt1_d rt2_d rtb0_d rtb1_d rtb2_d vbn_d vbp_d vbc_d vcm_d vdd vss sec2
-xs3_d o2p_d o2n_d o3p_d o3n_d m3p_d m3n_d o3p_d o3n_d ct0_d ct1_d ct2_d rt0_d rt1_d rt2_d rtb0_d rtb1_d rtb2_d vbn_d vbp_d vbc_d vcm_d vdd vss sec3
-xs4_d o3p_d o3n_d o4p_d o4n_d m4p_d m4n_d cmp_d cmn_d ct0_d ct1_d ct2_d rt0_d rt1_d rt2_d rtb0_d rtb1_d rtb2_d vbn_d vbp_d vbc_d vcm_d vdd vss sec4
-xop_d m4p_d outp_d vbp_d vbn_d vdd vss outbuf
-xon_d m4n_d outn_d vbp_d vbn_d vdd vss outbuf
+xs1_d inp_d inn_d o1p_d o1n_d xp_d xn_d o1p_d o1n_d ct0_d ct1_d ct2_d rt0_d rt1_d rt2_d rtb0_d rtb1_d rtb2_d ibias_d vbn_d vbp_d vbx_d vbl_d vref_d vrl_d vdd vss sec1
+xs2_d o1p_d o1n_d o2p_d o2n_d o2p_d o2n_d ct0_d ct1_d ct2_d rt0_d rt1_d rt2_d rtb0_d rtb1_d rtb2_d ibias_d vbn_d vbp_d vbx_d vbl_d vref_d vrl_d vdd vss sec2
+xs3_d o2p_d o2n_d o3p_d o3n_d o3p_d o3n_d ct0_d ct1_d ct2_d rt0_d rt1_d rt2_d rtb0_d rtb1_d rtb2_d ibias_d vbn_d vbp_d vbx_d vbl_d vref_d vrl_d vdd vss sec3
+xs4_d o3p_d o3n_d o4p_d o4n_d cmp_d cmn_d ct0_d ct1_d ct2_d rt0_d rt1_d rt2_d rtb0_d rtb1_d rtb2_d ibias_d vbn_d vbp_d vbx_d vbl_d vref_d vrl_d vdd vss sec4
+xob_d o4n_d o4p_d outp_d outn_d ibias_d vref_d vdd vss outbuf
 xsv_d outp_d outn_d xp_d xn_d vbp_d vdd vss servo
-xw1_d vbn_d vss cparasitic c=20f
-xw2_d vbp_d vss cparasitic c=20f
-xw3_d vbc_d vss cparasitic c=20f
-xw4_d vcm_d vss cparasitic c=20f
 clpd outp_d 0 1p
 clnd outn_d 0 1p
 rlpd outp_d 0 10k
 rlnd outn_d 0 10k
-* insert a series source and a shunt current source in each sensing line
+* series source and shunt current source in each sensing line
 vmpd o4p_d jp_d 0
 vvpd cmp_d jp_d dc 0 ac 1
 iipd 0 jp_d dc 0 ac 0
@@ -132,28 +113,23 @@ vmnd o4n_d jn_d 0
 vvnd cmn_d jn_d dc 0 ac 1
 iind 0 jn_d dc 0 ac 0
 
-* measure the servo loop in filter copy e
+* filter copy e: servo loop broken
 ripe cmi inp_e 50
 rine cmi inn_e 50
 ibe vdd ibias_e 100u
-xbias_e ibias_e vbn_e vbp_e vbc_e vcm_e vrl_e vdd vss bias
+xbias_e ibias_e vbn_e vbp_e vbx_e vbfp_e vbl_e vref_e vrl_e vdd vss bias
 xtune_e ctune0 ctune1 ctune2 rtune0 rtune1 rtune2 ct0_e ct1_e ct2_e rt0_e rt1_e rt2_e rtb0_e rtb1_e rtb2_e vdd vss tunedrv
-xs1_e inp_e inn_e o1p_e o1n_e xp_e xn_e o1p_e o1n_e ct0_e ct1_e ct2_e rt0_e rt1_e rt2_e rtb0_e rtb1_e rtb2_e vbn_e vbp_e vrl_e vcm_e vdd vss sec1
-xs2_e o1p_e o1n_e o2p_e o2n_e m2p_e m2n_e o2p_e o2n_e ct0_e ct1_e ct2_e rt0_e rt1_e rt2_e rtb0_e rtb1_e rtb2_e vbn_e vbp_e vbc_e vcm_e vdd vss sec2
-xs3_e o2p_e o2n_e o3p_e o3n_e m3p_e m3n_e o3p_e o3n_e ct0_e ct1_e ct2_e rt0_e rt1_e rt2_e rtb0_e rtb1_e rtb2_e vbn_e vbp_e vbc_e vcm_e vdd vss sec3
-xs4_e o3p_e o3n_e o4p_e o4n_e m4p_e m4n_e o4p_e o4n_e ct0_e ct1_e ct2_e rt0_e rt1_e rt2_e rtb0_e rtb1_e rtb2_e vbn_e vbp_e vbc_e vcm_e vdd vss sec4
-xop_e m4p_e outp_e vbp_e vbn_e vdd vss outbuf
-xon_e m4n_e outn_e vbp_e vbn_e vdd vss outbuf
+xs1_e inp_e inn_e o1p_e o1n_e xp_e xn_e o1p_e o1n_e ct0_e ct1_e ct2_e rt0_e rt1_e rt2_e rtb0_e rtb1_e rtb2_e ibias_e vbn_e vbp_e vbx_e vbl_e vref_e vrl_e vdd vss sec1
+xs2_e o1p_e o1n_e o2p_e o2n_e o2p_e o2n_e ct0_e ct1_e ct2_e rt0_e rt1_e rt2_e rtb0_e rtb1_e rtb2_e ibias_e vbn_e vbp_e vbx_e vbl_e vref_e vrl_e vdd vss sec2
+xs3_e o2p_e o2n_e o3p_e o3n_e o3p_e o3n_e ct0_e ct1_e ct2_e rt0_e rt1_e rt2_e rtb0_e rtb1_e rtb2_e ibias_e vbn_e vbp_e vbx_e vbl_e vref_e vrl_e vdd vss sec3
+xs4_e o3p_e o3n_e o4p_e o4n_e o4p_e o4n_e ct0_e ct1_e ct2_e rt0_e rt1_e rt2_e rtb0_e rtb1_e rtb2_e ibias_e vbn_e vbp_e vbx_e vbl_e vref_e vrl_e vdd vss sec4
+xob_e o4n_e o4p_e outp_e outn_e ibias_e vref_e vdd vss outbuf
 xsv_e sp_e sn_e xp_e xn_e vbp_e vdd vss servo
-xw1_e vbn_e vss cparasitic c=20f
-xw2_e vbp_e vss cparasitic c=20f
-xw3_e vbc_e vss cparasitic c=20f
-xw4_e vcm_e vss cparasitic c=20f
 clpe outp_e 0 1p
 clne outn_e 0 1p
 rlpe outp_e 0 10k
 rlne outn_e 0 10k
-* insert a series source and a shunt current source in each sensing line, in antiphase
+* series source and shunt current source in each sensing line, in antiphase
 vmpe outp_e jp_e 0
 vvpe sp_e jp_e dc 0 ac 0.5
 iipe 0 jp_e dc 0 ac 0
@@ -161,113 +137,99 @@ vmne outn_e jn_e 0
 vvne sn_e jn_e dc 0 ac 0.5 180
 iine 0 jn_e dc 0 ac 0 180
 
-* measure the positive-feedback loop of sec1's gm3pf
-* hold X and the output at their in-circuit levels, set in .control
+* p1: positive-feedback loop of a gm1pf, X and output held at their filter levels
 vxp1 x_p1 0 0.2
-vop1 o_p1 0 0.5
+vop1 o_p1 0 0.6
 ibvp1 vdd ibias_vp1 100u
-xbias_vp1 ibias_vp1 vbn_vp1 vbp_vp1 vbc_vp1 vcm_vp1 vrl_vp1 vdd vss bias
-xg_vp1 x_p1 o_p1 pf_vp1 g_vp1 vbn_vp1 vbp_vp1 vdd vss gm3pf
+xbias_vp1 ibias_vp1 vbn_vp1 vbp_vp1 vbx_vp1 vbfp_vp1 vbl_vp1 vref_vp1 vrl_vp1 vdd vss bias
+xg_vp1 x_p1 o_p1 pf_vp1 g_vp1 vbn_vp1 vbp_vp1 vbx_vp1 vbl_vp1 vdd vss gm1pf
 ibip1 vdd ibias_ip1 100u
-xbias_ip1 ibias_ip1 vbn_ip1 vbp_ip1 vbc_ip1 vcm_ip1 vrl_ip1 vdd vss bias
-xg_ip1 x_p1 o_p1 pf_ip1 g_ip1 vbn_ip1 vbp_ip1 vdd vss gm3pf
-* inject a series voltage from pf to g in one copy and a shunt current in the other
+xbias_ip1 ibias_ip1 vbn_ip1 vbp_ip1 vbx_ip1 vbfp_ip1 vbl_ip1 vref_ip1 vrl_ip1 vdd vss bias
+xg_ip1 x_p1 o_p1 pf_ip1 g_ip1 vbn_ip1 vbp_ip1 vbx_ip1 vbl_ip1 vdd vss gm1pf
 vinjvp1 g_vp1 pf_vp1 dc 0 ac 1
 vrip1 pf_ip1 n_ip1 0
 vlip1 n_ip1 g_ip1 0
 iinjip1 0 n_ip1 dc 0 ac 1
 
-* measure the positive-feedback loop of sec2's gm1pf
-* hold X and the output at their in-circuit levels, set in .control
+* p2: positive-feedback loop of a gm1pf, X and output held at their filter levels
 vxp2 x_p2 0 0.2
-vop2 o_p2 0 0.5
+vop2 o_p2 0 0.6
 ibvp2 vdd ibias_vp2 100u
-xbias_vp2 ibias_vp2 vbn_vp2 vbp_vp2 vbc_vp2 vcm_vp2 vrl_vp2 vdd vss bias
-xg_vp2 x_p2 o_p2 pf_vp2 g_vp2 vbn_vp2 vbp_vp2 vbc_vp2 vdd vss gm1pf
+xbias_vp2 ibias_vp2 vbn_vp2 vbp_vp2 vbx_vp2 vbfp_vp2 vbl_vp2 vref_vp2 vrl_vp2 vdd vss bias
+xg_vp2 x_p2 o_p2 pf_vp2 g_vp2 vbn_vp2 vbp_vp2 vbx_vp2 vbl_vp2 vdd vss gm1pf
 ibip2 vdd ibias_ip2 100u
-xbias_ip2 ibias_ip2 vbn_ip2 vbp_ip2 vbc_ip2 vcm_ip2 vrl_ip2 vdd vss bias
-xg_ip2 x_p2 o_p2 pf_ip2 g_ip2 vbn_ip2 vbp_ip2 vbc_ip2 vdd vss gm1pf
-* inject a series voltage from pf to g in one copy and a shunt current in the other
+xbias_ip2 ibias_ip2 vbn_ip2 vbp_ip2 vbx_ip2 vbfp_ip2 vbl_ip2 vref_ip2 vrl_ip2 vdd vss bias
+xg_ip2 x_p2 o_p2 pf_ip2 g_ip2 vbn_ip2 vbp_ip2 vbx_ip2 vbl_ip2 vdd vss gm1pf
 vinjvp2 g_vp2 pf_vp2 dc 0 ac 1
 vrip2 pf_ip2 n_ip2 0
 vlip2 n_ip2 g_ip2 0
 iinjip2 0 n_ip2 dc 0 ac 1
 
-* measure the positive-feedback loop of sec2's gm3pf
-* hold X and the output at their in-circuit levels, set in .control
+* p3: positive-feedback loop of a gm3pf, X and output held at their filter levels
 vxp3 x_p3 0 0.2
-vop3 o_p3 0 0.5
+vop3 o_p3 0 0.6
 ibvp3 vdd ibias_vp3 100u
-xbias_vp3 ibias_vp3 vbn_vp3 vbp_vp3 vbc_vp3 vcm_vp3 vrl_vp3 vdd vss bias
-xg_vp3 x_p3 o_p3 pf_vp3 g_vp3 vbn_vp3 vbp_vp3 vdd vss gm3pf
+xbias_vp3 ibias_vp3 vbn_vp3 vbp_vp3 vbx_vp3 vbfp_vp3 vbl_vp3 vref_vp3 vrl_vp3 vdd vss bias
+xg_vp3 x_p3 o_p3 pf_vp3 g_vp3 vbn_vp3 vbp_vp3 vbx_vp3 vrl_vp3 vdd vss gm3pf
 ibip3 vdd ibias_ip3 100u
-xbias_ip3 ibias_ip3 vbn_ip3 vbp_ip3 vbc_ip3 vcm_ip3 vrl_ip3 vdd vss bias
-xg_ip3 x_p3 o_p3 pf_ip3 g_ip3 vbn_ip3 vbp_ip3 vdd vss gm3pf
-* inject a series voltage from pf to g in one copy and a shunt current in the other
+xbias_ip3 ibias_ip3 vbn_ip3 vbp_ip3 vbx_ip3 vbfp_ip3 vbl_ip3 vref_ip3 vrl_ip3 vdd vss bias
+xg_ip3 x_p3 o_p3 pf_ip3 g_ip3 vbn_ip3 vbp_ip3 vbx_ip3 vrl_ip3 vdd vss gm3pf
 vinjvp3 g_vp3 pf_vp3 dc 0 ac 1
 vrip3 pf_ip3 n_ip3 0
 vlip3 n_ip3 g_ip3 0
 iinjip3 0 n_ip3 dc 0 ac 1
 
-* measure the positive-feedback loop of sec3's gm1pf
-* hold X and the output at their in-circuit levels, set in .control
+* p4: positive-feedback loop of a gm1pf, X and output held at their filter levels
 vxp4 x_p4 0 0.2
-vop4 o_p4 0 0.5
+vop4 o_p4 0 0.6
 ibvp4 vdd ibias_vp4 100u
-xbias_vp4 ibias_vp4 vbn_vp4 vbp_vp4 vbc_vp4 vcm_vp4 vrl_vp4 vdd vss bias
-xg_vp4 x_p4 o_p4 pf_vp4 g_vp4 vbn_vp4 vbp_vp4 vbc_vp4 vdd vss gm1pf
+xbias_vp4 ibias_vp4 vbn_vp4 vbp_vp4 vbx_vp4 vbfp_vp4 vbl_vp4 vref_vp4 vrl_vp4 vdd vss bias
+xg_vp4 x_p4 o_p4 pf_vp4 g_vp4 vbn_vp4 vbp_vp4 vbx_vp4 vbl_vp4 vdd vss gm1pf
 ibip4 vdd ibias_ip4 100u
-xbias_ip4 ibias_ip4 vbn_ip4 vbp_ip4 vbc_ip4 vcm_ip4 vrl_ip4 vdd vss bias
-xg_ip4 x_p4 o_p4 pf_ip4 g_ip4 vbn_ip4 vbp_ip4 vbc_ip4 vdd vss gm1pf
-* inject a series voltage from pf to g in one copy and a shunt current in the other
+xbias_ip4 ibias_ip4 vbn_ip4 vbp_ip4 vbx_ip4 vbfp_ip4 vbl_ip4 vref_ip4 vrl_ip4 vdd vss bias
+xg_ip4 x_p4 o_p4 pf_ip4 g_ip4 vbn_ip4 vbp_ip4 vbx_ip4 vbl_ip4 vdd vss gm1pf
 vinjvp4 g_vp4 pf_vp4 dc 0 ac 1
 vrip4 pf_ip4 n_ip4 0
 vlip4 n_ip4 g_ip4 0
 iinjip4 0 n_ip4 dc 0 ac 1
 
-* measure the positive-feedback loop of sec3's gm3pf
-* hold X and the output at their in-circuit levels, set in .control
+* p5: positive-feedback loop of a gm3pf, X and output held at their filter levels
 vxp5 x_p5 0 0.2
-vop5 o_p5 0 0.5
+vop5 o_p5 0 0.6
 ibvp5 vdd ibias_vp5 100u
-xbias_vp5 ibias_vp5 vbn_vp5 vbp_vp5 vbc_vp5 vcm_vp5 vrl_vp5 vdd vss bias
-xg_vp5 x_p5 o_p5 pf_vp5 g_vp5 vbn_vp5 vbp_vp5 vdd vss gm3pf
+xbias_vp5 ibias_vp5 vbn_vp5 vbp_vp5 vbx_vp5 vbfp_vp5 vbl_vp5 vref_vp5 vrl_vp5 vdd vss bias
+xg_vp5 x_p5 o_p5 pf_vp5 g_vp5 vbn_vp5 vbp_vp5 vbx_vp5 vrl_vp5 vdd vss gm3pf
 ibip5 vdd ibias_ip5 100u
-xbias_ip5 ibias_ip5 vbn_ip5 vbp_ip5 vbc_ip5 vcm_ip5 vrl_ip5 vdd vss bias
-xg_ip5 x_p5 o_p5 pf_ip5 g_ip5 vbn_ip5 vbp_ip5 vdd vss gm3pf
-* inject a series voltage from pf to g in one copy and a shunt current in the other
+xbias_ip5 ibias_ip5 vbn_ip5 vbp_ip5 vbx_ip5 vbfp_ip5 vbl_ip5 vref_ip5 vrl_ip5 vdd vss bias
+xg_ip5 x_p5 o_p5 pf_ip5 g_ip5 vbn_ip5 vbp_ip5 vbx_ip5 vrl_ip5 vdd vss gm3pf
 vinjvp5 g_vp5 pf_vp5 dc 0 ac 1
 vrip5 pf_ip5 n_ip5 0
 vlip5 n_ip5 g_ip5 0
 iinjip5 0 n_ip5 dc 0 ac 1
 
-* measure the positive-feedback loop of sec4's gm1pf
-* hold X and the output at their in-circuit levels, set in .control
+* p6: positive-feedback loop of a gm1pf, X and output held at their filter levels
 vxp6 x_p6 0 0.2
-vop6 o_p6 0 0.5
+vop6 o_p6 0 0.6
 ibvp6 vdd ibias_vp6 100u
-xbias_vp6 ibias_vp6 vbn_vp6 vbp_vp6 vbc_vp6 vcm_vp6 vrl_vp6 vdd vss bias
-xg_vp6 x_p6 o_p6 pf_vp6 g_vp6 vbn_vp6 vbp_vp6 vbc_vp6 vdd vss gm1pf
+xbias_vp6 ibias_vp6 vbn_vp6 vbp_vp6 vbx_vp6 vbfp_vp6 vbl_vp6 vref_vp6 vrl_vp6 vdd vss bias
+xg_vp6 x_p6 o_p6 pf_vp6 g_vp6 vbn_vp6 vbp_vp6 vbx_vp6 vbl_vp6 vdd vss gm1pf
 ibip6 vdd ibias_ip6 100u
-xbias_ip6 ibias_ip6 vbn_ip6 vbp_ip6 vbc_ip6 vcm_ip6 vrl_ip6 vdd vss bias
-xg_ip6 x_p6 o_p6 pf_ip6 g_ip6 vbn_ip6 vbp_ip6 vbc_ip6 vdd vss gm1pf
-* inject a series voltage from pf to g in one copy and a shunt current in the other
+xbias_ip6 ibias_ip6 vbn_ip6 vbp_ip6 vbx_ip6 vbfp_ip6 vbl_ip6 vref_ip6 vrl_ip6 vdd vss bias
+xg_ip6 x_p6 o_p6 pf_ip6 g_ip6 vbn_ip6 vbp_ip6 vbx_ip6 vbl_ip6 vdd vss gm1pf
 vinjvp6 g_vp6 pf_vp6 dc 0 ac 1
 vrip6 pf_ip6 n_ip6 0
 vlip6 n_ip6 g_ip6 0
 iinjip6 0 n_ip6 dc 0 ac 1
 
-* measure the positive-feedback loop of sec4's gm3pf
-* hold X and the output at their in-circuit levels, set in .control
+* p7: positive-feedback loop of a gm3pf, X and output held at their filter levels
 vxp7 x_p7 0 0.2
-vop7 o_p7 0 0.5
+vop7 o_p7 0 0.6
 ibvp7 vdd ibias_vp7 100u
-xbias_vp7 ibias_vp7 vbn_vp7 vbp_vp7 vbc_vp7 vcm_vp7 vrl_vp7 vdd vss bias
-xg_vp7 x_p7 o_p7 pf_vp7 g_vp7 vbn_vp7 vbp_vp7 vdd vss gm3pf
+xbias_vp7 ibias_vp7 vbn_vp7 vbp_vp7 vbx_vp7 vbfp_vp7 vbl_vp7 vref_vp7 vrl_vp7 vdd vss bias
+xg_vp7 x_p7 o_p7 pf_vp7 g_vp7 vbn_vp7 vbp_vp7 vbx_vp7 vrl_vp7 vdd vss gm3pf
 ibip7 vdd ibias_ip7 100u
-xbias_ip7 ibias_ip7 vbn_ip7 vbp_ip7 vbc_ip7 vcm_ip7 vrl_ip7 vdd vss bias
-xg_ip7 x_p7 o_p7 pf_ip7 g_ip7 vbn_ip7 vbp_ip7 vdd vss gm3pf
-* inject a series voltage from pf to g in one copy and a shunt current in the other
+xbias_ip7 ibias_ip7 vbn_ip7 vbp_ip7 vbx_ip7 vbfp_ip7 vbl_ip7 vref_ip7 vrl_ip7 vdd vss bias
+xg_ip7 x_p7 o_p7 pf_ip7 g_ip7 vbn_ip7 vbp_ip7 vbx_ip7 vrl_ip7 vdd vss gm3pf
 vinjvp7 g_vp7 pf_vp7 dc 0 ac 1
 vrip7 pf_ip7 n_ip7 0
 vlip7 n_ip7 g_ip7 0
@@ -284,25 +246,25 @@ let level = v(xs2_a.x1p)
 alter vxp2 dc = $&level
 let level = v(xs2_a.n1p)
 alter vop2 dc = $&level
-let level = v(xs2_a.xhp.x3)
+let level = v(xs2_a.x3p)
 alter vxp3 dc = $&level
-let level = v(m2p_a)
+let level = v(xs2_a.n2p)
 alter vop3 dc = $&level
 let level = v(xs3_a.x1p)
 alter vxp4 dc = $&level
 let level = v(xs3_a.n1p)
 alter vop4 dc = $&level
-let level = v(xs3_a.xhp.x3)
+let level = v(xs3_a.x3p)
 alter vxp5 dc = $&level
-let level = v(m3p_a)
+let level = v(xs3_a.n2p)
 alter vop5 dc = $&level
 let level = v(xs4_a.x1p)
 alter vxp6 dc = $&level
 let level = v(xs4_a.n1p)
 alter vop6 dc = $&level
-let level = v(xs4_a.xhp.x3)
+let level = v(xs4_a.x3p)
 alter vxp7 dc = $&level
-let level = v(m4p_a)
+let level = v(xs4_a.n2p)
 alter vop7 dc = $&level
 
 * run the series-voltage injection
@@ -335,6 +297,7 @@ foreach k p1 p2 p3 p4 p5 p6 p7
     end
     let i = i + 1
   end
+  echo "loop $k"
   echo "pf_loop_gain = $&peak"
 end
 
@@ -400,6 +363,7 @@ foreach k a b c d e
   if pm > 999
     let pm = 0
   end
+  echo "loop $k"
   echo "pm_deg = $&pm"
 end
 .endc

@@ -1,17 +1,17 @@
 * capbank_s3c2: switched cmim bank, written by tools/gen_banks.py
 .subckt capbank_s3c2 top b0 b1 b2 vss
 * fixed part
-xc0 top vss cap_cmim w=12.51u l=12.51u
+xc0 top vss cap_cmim w=8.28u l=8.28u
 
-* unit 0, 20.2 fF
-xc1 top p0 cap_cmim w=3.62u l=3.62u
-xs1 p0 b0 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1
+* unit 0, 8.9 fF
+xc1 top p0 cap_cmim w=2.39u l=2.39u
+xs1 p0 b0 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 
-* unit 1, 40.8 fF
-xc2 top p1 cap_cmim w=5.16u l=5.16u
-xs2 p1 b1 vss vss sg13_lv_nmos w=3.3u l=0.13u ng=1
+* unit 1, 18.0 fF
+xc2 top p1 cap_cmim w=3.41u l=3.41u
+xs2 p1 b1 vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1
 
-* unit 2, 81.3 fF
-xc3 top p2 cap_cmim w=7.31u l=7.31u
-xs3 p2 b2 vss vss sg13_lv_nmos w=6.5u l=0.13u ng=1
+* unit 2, 35.8 fF
+xc3 top p2 cap_cmim w=4.83u l=4.83u
+xs3 p2 b2 vss vss sg13_lv_nmos w=2.9u l=0.13u ng=1
 .ends capbank_s3c2

@@ -1,17 +1,17 @@
 * capbank_s4c2: switched cmim bank, written by tools/gen_banks.py
 .subckt capbank_s4c2 top b0 b1 b2 vss
 * fixed part
-xc0 top vss cap_cmim w=5.59u l=5.59u
+xc0 top vss cap_cmim w=5.79u l=5.79u
 
-* unit 0, 4.1 fF
-xc1 top p0 cap_cmim w=1.6u l=1.6u
+* unit 0, 4.4 fF
+xc1 top p0 cap_cmim w=1.66u l=1.66u
 xs1 p0 b0 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 
-* unit 1, 8.2 fF
-xc2 top p1 cap_cmim w=2.29u l=2.29u
+* unit 1, 8.8 fF
+xc2 top p1 cap_cmim w=2.37u l=2.37u
 xs2 p1 b1 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 
-* unit 2, 16.4 fF
-xc3 top p2 cap_cmim w=3.25u l=3.25u
-xs3 p2 b2 vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1
+* unit 2, 17.6 fF
+xc3 top p2 cap_cmim w=3.37u l=3.37u
+xs3 p2 b2 vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1
 .ends capbank_s4c2

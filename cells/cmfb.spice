@@ -1,20 +1,28 @@
-* cmfb: common-mode feedback with node-1 loads
-.subckt cmfb outp outn cm ina inb loadp loadn vbn vdd vss
+* cmfb: common-mode feedback amplifier
+.subckt cmfb outp outn ref e ctl ibias vdd vss
 * rppd sensing pair, 20 kohm a side
 xr1 outp cm vss rppd w=0.5u l=40u
 xr2 outn cm vss rppd w=0.5u l=40u
 
-* error amplifier, 40 uA tail; ina on the diode side, inb on the output side
-xn1 da ina tail vss sg13_lv_nmos w=8u l=1u ng=2
-xn2 ctl inb tail vss sg13_lv_nmos w=8u l=1u ng=2
-xn3 tail vbn vss vss sg13_lv_nmos w=8u l=1u ng=2
-xp1 da da vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-xp2 ctl da vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+* tail: 20 uA from a local 1 uA/um diode, so the tail keeps its Vds under the pair
+xn4 dt ibias vss vss sg13_lv_nmos w=2u l=1u ng=1
+xp4 dt dt vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+xp3 tail dt vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 
-* dominant pole on the load gates, 5.4 pF for phase margin at ff_cold
-xc1 ctl vdd cap_cmim w=60u l=60u
+* wide PMOS pair in weak inversion: Vsg near 0.45 V over a 0.3 V input
+xp1 da cm tail vdd sg13_lv_pmos w=40u l=0.5u ng=4
+xp2 e ref tail vdd sg13_lv_pmos w=40u l=0.5u ng=4
+xn1 da da vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xn2 e da vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 
-* node-1 loads, wide for a low Vsg so that the amplifier output keeps its Vds
-xp3 loadp ctl vdd vdd sg13_lv_pmos w=64u l=1u ng=8
-xp4 loadn ctl vdd vdd sg13_lv_pmos w=64u l=1u ng=8
+* dominant pole on the amplifier output, 18 pF: a section's own response from its
+* load current to its output rolls off twice near f0, so the loop must cross below 10 MHz
+xce e vss cap_cmim w=110u l=110u
+
+* output current: a rise of the sensed level raises e and pulls more from ctl
+xn3 ctl e vss vss sg13_lv_nmos w=17.5u l=0.5u ng=2
+xp5 ctl ctl vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1
+
+* starting levels for the operating point
+.nodeset v(e)=0.3
 .ends cmfb

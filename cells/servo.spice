@@ -60,4 +60,7 @@ xn10 nk nk vss vss sg13_lv_nmos w=10u l=1u ng=1
 * ten units of xn10; Vdsat 0.12 V against the X nodes' 0.2 V
 xn8 injp nk vss vss sg13_lv_nmos w=100u l=1u ng=10
 xn9 injn nk vss vss sg13_lv_nmos w=100u l=1u ng=10
+
+* starting levels for the operating point
+.nodeset v(vint)=0.40 v(ref)=0.40 v(sp)=0.29 v(sn)=0.29
 .ends servo

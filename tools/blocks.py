@@ -2,11 +2,14 @@
 """Block benches: design aids that carry no row of the specification.
 
     python3 tools/blocks.py BENCH [--corner NAME]
+    python3 tools/blocks.py levels
 
 Writes build/blocks/CORNER/BENCH/, with a header of the corner's device
-models (read from the locked corner table) and every cell netlist, runs
-the deck benches/blocks/BENCH.sp there with ngspice, and prints what the
-bench measures.  A failed simulation or an unreadable output is an error.
+models (the locked corner table, plus the crossing corners below) and every
+cell netlist, runs the deck benches/blocks/BENCH.sp there with ngspice, and
+prints what the bench measures.  levels runs dcchart at the five corners of
+the level plan and writes doc/levels.rst.  A failed simulation or an
+unreadable output is an error.
 """
 
 import argparse
@@ -29,9 +32,22 @@ LIBS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "m
 PASSIVE = {None: "typ", "wcs": "wcs", "bcs": "bcs"}
 
 
+# crossings of the specification's ranges that the locked corners leave out
+CROSSINGS = [
+    {"name": "ff_hot_low", "process": "ff", "vdd": 1.08, "temp": 85, "res": "bcs", "cap": "bcs"},
+    {"name": "ss_cold_bcs", "process": "ss", "vdd": 1.08, "temp": -40, "res": "bcs", "cap": "bcs"},
+    {"name": "ff_cold_wcs", "process": "ff", "vdd": 1.32, "temp": -40, "res": "wcs", "cap": "wcs"},
+]
+
+# corners of the level table
+LEVEL_CORNERS = ["ss_cold", "ss_hot", "tt", "ff_cold", "ff_hot_low"]
+
+
 def corner_table():
     text = (ROOT / "signoff" / "reef_delay.limits.toml").read_bytes()
-    return {c["name"]: c for c in tomllib.loads(text.decode())["corner"]}
+    corners = {c["name"]: c for c in tomllib.loads(text.decode())["corner"]}
+    corners.update({c["name"]: c for c in CROSSINGS})
+    return corners
 
 
 def header(corner):
@@ -43,7 +59,7 @@ def header(corner):
         f".lib cornerCAP.lib cap_{PASSIVE[c.get('cap')]}",
         f".temp {c['temp']}",
         f".param vdd={c['vdd']}",
-        ".options method=gear reltol=1e-4",
+        ".options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5",
     ]
     lines += [f".include {p}" for p in sorted((ROOT / "cells").glob("*.spice"))]
     return "\n".join(lines) + "\n"
@@ -124,7 +140,79 @@ def dcchart(log):
     return "\n".join(out)
 
 
+# rows of the level table: (label, node of the dcchart levels)
+LEVEL_ROWS = [
+    ("S1 node", "xdut.xs1.np"), ("S1 midpoint reference vrl", "xdut.vrl"), ("S1 X", "xdut.xp"),
+    ("S1 output", "xdut.o1p"),
+] + [row for k in (2, 3, 4) for row in (
+    (f"S{k} X1", f"xdut.xs{k}.x1p"), (f"S{k} node 1", f"xdut.xs{k}.n1p"), (f"S{k} B1 output", f"xdut.xs{k}.b1p"),
+    (f"S{k} X3", f"xdut.xs{k}.x3p"), (f"S{k} node 2", f"xdut.xs{k}.n2p"), (f"S{k} output", f"xdut.o{k}p"))] + [
+    ("output pins", "outp"), ("section output reference vref", "xdut.vref")]
+
+# branch currents of the level table: (label, device)
+CURRENT_ROWS = [
+    ("S1 common gate", "xdut.xs1.xgp.xm1"), ("S2 common gate of Gm1", "xdut.xs2.xhp.xg1.xm1"),
+    ("S2 common gate of Gm3", "xdut.xs2.xhp.xg3.xm1"), ("S4 common gate of Gm1", "xdut.xs4.xhp.xg1.xm1"),
+    ("S4 common gate of Gm3", "xdut.xs4.xhp.xg3.xm1"), ("S2 B1", "xdut.xs2.xhp.xb1.xm1"),
+    ("S2 B2", "xdut.xs2.xhp.xb2.xm1"), ("S1 follower", "xdut.xs1.xbp.xm1"),
+    ("S2 node-1 load", "xdut.xs2.xlp"), ("S1 cmfb X sink", "xdut.xs1.xm4"),
+]
+
+
+def levels():
+    """dcchart at the level corners, written as an RST table."""
+    columns = {}
+    for corner in LEVEL_CORNERS:
+        print(f"levels: dcchart at {corner}", flush=True)
+        _, log = run("dcchart", corner)
+        values = {}
+        for line in log.splitlines():
+            match = re.match(r"^(\S+) = (\S+)$", line.strip())
+            if match:
+                values[match.group(1)] = float(match.group(2))
+        chart = dcchart(log)
+        margin = min(float(line.split()[-1]) for line in chart.splitlines()[1:]
+                     if re.match(r"^  xdut\.xs[1-4]\.", line) and len(line.split()) == 6)
+        columns[corner] = (values, margin)
+    width = 12
+    head = f"{'=' * 34} " + " ".join("=" * width for _ in LEVEL_CORNERS)
+    out = ["..", "   Written by tools/blocks.py levels from the dcchart bench; regenerate with make levels.", "",
+           "Node levels (V)", "---------------", "", head,
+           f"{'Node':34s} " + " ".join(f"{c:{width}s}" for c in LEVEL_CORNERS), head]
+    for label, node in LEVEL_ROWS:
+        cells = []
+        for corner in LEVEL_CORNERS:
+            value = columns[corner][0].get(node)
+            if value is None:
+                sys.exit(f"levels: {node} missing from the dcchart at {corner}")
+            cells.append(f"{value:{width}.3f}")
+        out.append(f"{label:34s} " + " ".join(cells))
+    out += [head, "", "Branch currents (uA)", "--------------------", "", head,
+            f"{'Branch':34s} " + " ".join(f"{c:{width}s}" for c in LEVEL_CORNERS), head]
+    for label, device in CURRENT_ROWS:
+        kind = "pmos" if device.split(".")[-1].startswith(("xp", "xl")) else "nmos"
+        key = f"@n.{device}.nsg13_lv_{kind}[ids]"
+        cells = []
+        for corner in LEVEL_CORNERS:
+            value = columns[corner][0].get(key)
+            if value is None:
+                sys.exit(f"levels: {key} missing from the dcchart at {corner}")
+            cells.append(f"{abs(value) * 1e6:{width}.1f}")
+        out.append(f"{label:34s} " + " ".join(cells))
+    supply = [f"{columns[c][0]['-i(vdd)'] * 1e3:{width}.2f}" for c in LEVEL_CORNERS]
+    out.append(f"{'supply current (mA)':34s} " + " ".join(supply))
+    out += [head, "", "Smallest Vds - Vdsat of the section devices at rest (V)", "-" * 56, "", head,
+            f"{'':34s} " + " ".join(f"{c:{width}s}" for c in LEVEL_CORNERS), head,
+            f"{'margin':34s} " + " ".join(f"{columns[c][1]:{width}.3f}" for c in LEVEL_CORNERS), head, ""]
+    path = ROOT / "doc" / "levels_table.rst"
+    path.write_text("\n".join(out))
+    print(f"wrote {path.relative_to(ROOT)}")
+
+
 def main():
+    if sys.argv[1:] == ["levels"]:
+        levels()
+        return
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("bench", choices=["gm", "sections", "dcchart"])
     ap.add_argument("--corner", default="tt")

@@ -8,29 +8,36 @@ CELLS = pathlib.Path(__file__).resolve().parent.parent / "cells"
 
 # nominal capacitance per node at ctune 3'b011, fF
 CAPACITORS = {
-    "capbank_s1c": 394.6,
-    "capbank_s2c1": 128.5,
-    "capbank_s2c2": 439.9,
-    "capbank_s3c1": 139.9,
-    "capbank_s3c2": 297.7,
-    "capbank_s4c1": 295.5,
-    "capbank_s4c2": 60.0,
+    "capbank_s1c": 240.6,
+    "capbank_s2c1": 101.6,
+    "capbank_s2c2": 269.0,
+    "capbank_s3c1": 134.0,
+    "capbank_s3c2": 131.1,
+    "capbank_s4c1": 269.2,
+    "capbank_s4c2": 64.5,
 }
 
 # fixed part and binary units, as shares of the nominal value
 CAP_FIXED = 0.795
 CAP_UNITS = (0.068, 0.137, 0.273)
 
-# resistor banks: (bank, first resistor ohm, second resistor ohm, switch kind of each)
+# resistor banks: each resistor is (name, ohm, switch kind); the switch sits at the
+# resistor's b end, chosen from the level table so that it keeps its overdrive
 # rtune spans 0.886 to 1.086 of the nominal value, linear in conductance
 RESISTORS = {
-    "rbank_s1": ("rl", 2000.0, "n", "r1", 1230.0, "n"),
-    "rbank_s2": ("r4", 2000.0, "p", "r1", 1050.0, "n"),
-    "rbank_s3": ("r4", 2000.0, "p", "r1", 1050.0, "n"),
-    "rbank_s4": ("r4", 2000.0, "p", "r1", 1100.0, "n"),
+    "rbank_s1": (("r", 1025.0, "n"), ("rl", 2000.0, "p")),
+    "rbank_s2": (("r4", 2000.0, "n"), ("r1", 1270.0, "n"), ("r3", 1650.0, "n")),
+    "rbank_s3": (("r4", 2000.0, "n"), ("r1", 1270.0, "n"), ("r3", 1650.0, "n")),
+    "rbank_s4": (("r4", 1500.0, "n"), ("r1", 968.0, "n"), ("r3", 1240.0, "n")),
 }
 SCALE_LOW = 0.886
 SCALE_HIGH = 1.086
+
+# switch on-resistance times width at ss_cold, ohm um, simulated with the source at the
+# switch's end of the level table (NMOS at 0.30 V, PMOS at 0.70 V with its bulk on vdd)
+SWITCH_RON = {"n": 3400.0, "p": 15000.0}
+# each switch is at most this share of its segment
+SWITCH_SHARE = 0.03
 
 # kit figures fitted at tt: cmim 1.5 fF/um2 plus 0.04 fF/um of edge,
 # rppd 257 ohm/square plus 70 ohm*um of heads
@@ -75,7 +82,7 @@ def branches(nominal):
     return low, (step, 2 * step, 4 * step)
 
 
-def resistor(prefix, nominal, kind, bits):
+def resistor(prefix, nominal, kind):
     width = 1.0
     base, steps = branches(nominal)
     lines = [f"* {prefix}: {nominal:.0f} ohm nominal",
@@ -83,23 +90,26 @@ def resistor(prefix, nominal, kind, bits):
     for bit, conductance in enumerate(steps):
         narrow = 0.5
         length = rppd_length(1 / conductance, narrow)
+        switch_width = max(0.5, round(SWITCH_RON[kind] * conductance / SWITCH_SHARE, 1))
         if kind == "p":
-            # on at bit 0: the node sits near 0.65 V, so only a PMOS can pass it
-            switch = f"xs{prefix}{bit} {prefix}s{bit} {bits[0]}{bit} {prefix}b vdd sg13_lv_pmos w=4u l=0.13u ng=1"
+            switch = (f"xs{prefix}{bit} {prefix}s{bit} t{bit} {prefix}b vdd sg13_lv_pmos "
+                      f"w={switch_width}u l=0.13u ng=1")
         else:
-            switch = f"xs{prefix}{bit} {prefix}s{bit} {bits[1]}{bit} {prefix}b vss sg13_lv_nmos w=2u l=0.13u ng=1"
+            switch = (f"xs{prefix}{bit} {prefix}s{bit} tb{bit} {prefix}b vss sg13_lv_nmos "
+                      f"w={switch_width}u l=0.13u ng=1")
         lines += [f"x{prefix}{bit + 1} {prefix}a {prefix}s{bit} vss rppd w={narrow}u l={length}u", switch]
     return lines
 
 
 def rbank(name, spec):
-    first, first_value, first_kind, second, second_value, second_kind = spec
-    lines = [f"* {name}: rtune resistor pair, written by tools/gen_banks.py",
-             f".subckt {name} {first}a {first}b {second}a {second}b t0 t1 t2 tb0 tb1 tb2 vdd vss",
-             "* each branch is on at a 0 bit, so R rises with the code"]
-    lines += resistor(first, first_value, first_kind, ("t", "tb"))
-    lines += [""]
-    lines += resistor(second, second_value, second_kind, ("t", "tb"))
+    ports = " ".join(f"{prefix}a {prefix}b" for prefix, _, _ in spec)
+    lines = [f"* {name}: rtune resistor bank, written by tools/gen_banks.py",
+             f".subckt {name} {ports} t0 t1 t2 tb0 tb1 tb2 vdd vss",
+             "* each branch is on at a 0 bit, so every resistor rises with the code"]
+    for index, (prefix, value, kind) in enumerate(spec):
+        if index:
+            lines += [""]
+        lines += resistor(prefix, value, kind)
     lines += [f".ends {name}"]
     return "\n".join(lines) + "\n"
 

@@ -23,11 +23,23 @@ set num_threads=1
 set width=400
 op
 echo "levels"
-print inp xdut.xp xdut.xs1.np xdut.o1p
-print xdut.xs2.x1p xdut.xs2.n1p xdut.xs2.xhp.b1 xdut.xs2.xhp.x3 xdut.m2p xdut.o2p
-print xdut.xs3.x1p xdut.xs3.n1p xdut.xs3.xhp.b1 xdut.xs3.xhp.x3 xdut.m3p xdut.o3p
-print xdut.xs4.x1p xdut.xs4.n1p xdut.xs4.xhp.b1 xdut.xs4.xhp.x3 xdut.m4p xdut.o4p outp
-print xdut.vbn xdut.vbp xdut.vbc xdut.vcm xdut.vrl
+print inp xdut.xp xdut.xs1.np xdut.vrl xdut.o1p
+print xdut.xs2.x1p xdut.xs2.n1p xdut.xs2.b1p xdut.xs2.x3p xdut.xs2.n2p xdut.o2p
+print xdut.xs3.x1p xdut.xs3.n1p xdut.xs3.b1p xdut.xs3.x3p xdut.xs3.n2p xdut.o3p
+print xdut.xs4.x1p xdut.xs4.n1p xdut.xs4.b1p xdut.xs4.x3p xdut.xs4.n2p xdut.o4p
+print outp outn
+print xdut.vbn xdut.vbp xdut.vbx xdut.vbl xdut.vref xdut.vrl
+echo "currents"
+print @n.xdut.xs1.xgp.xm1.nsg13_lv_nmos[ids]
+print @n.xdut.xs2.xhp.xg1.xm1.nsg13_lv_nmos[ids]
+print @n.xdut.xs2.xhp.xg3.xm1.nsg13_lv_nmos[ids]
+print @n.xdut.xs4.xhp.xg1.xm1.nsg13_lv_nmos[ids]
+print @n.xdut.xs4.xhp.xg3.xm1.nsg13_lv_nmos[ids]
+print @n.xdut.xs2.xhp.xb1.xm1.nsg13_lv_nmos[ids]
+print @n.xdut.xs2.xhp.xb2.xm1.nsg13_lv_nmos[ids]
+print @n.xdut.xs1.xbp.xm1.nsg13_lv_nmos[ids]
+print @n.xdut.xs2.xlp.nsg13_lv_pmos[ids]
+print @n.xdut.xs1.xm4.nsg13_lv_nmos[ids]
 print -i(vdd)
 echo "devices"
 show all : ids vgs vds vdss vth
