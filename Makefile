@@ -7,7 +7,7 @@ export PDK ?= ihp-sg13g2
 CONFIG := signoff/reef_delay.toml
 CORNER ?= tt
 
-.PHONY: venv sim test check signoff banks blocks gm sections dcchart clean
+.PHONY: venv sim test check signoff banks decks blocks gm sections dcchart levels clean
 
 # virtual environment with the measurement package's dependencies
 $(PYTHON): requirements.txt
@@ -37,11 +37,19 @@ signoff: $(PYTHON)
 banks:
 	python3 tools/gen_banks.py
 
+# regenerate the stability and positive-feedback decks
+decks:
+	python3 tools/gen_stability.py
+
 # block benches (design aids, no rows): make gm CORNER=ss_cold
 blocks: gm sections dcchart
 
 gm sections dcchart: $(PYTHON)
 	$(PYTHON) tools/blocks.py $@ --corner $(CORNER)
+
+# level table at the five corners of the level plan, into doc/levels_table.rst
+levels: $(PYTHON)
+	$(PYTHON) tools/blocks.py levels
 
 clean:
 	rm -rf build

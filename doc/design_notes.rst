@@ -1,9 +1,12 @@
 Design notes
 ============
 
-Each note records a failure met while the first circuit was brought up at tt, its
-cause and its fix. Figures come from the block benches (``make gm``,
-``make sections``, ``make dcchart``) and the trim bench, on the schematic netlist.
+Each note records a failure met while the circuit was brought up, its cause and its
+fix. Figures come from the block benches (``make gm``, ``make sections``,
+``make dcchart``, ``make levels``) and the sign-off benches run one at a time with
+``signoff sim``, on the schematic netlist. The notes up to "S1 built on the inverting
+transconductor" belong to the first circuit; the ones after it to the revised level
+plan.
 
 Replica current lost from Gm1
 -----------------------------
@@ -106,3 +109,103 @@ S1 built on the inverting transconductor
 S1 uses gm3pf, the folded inverting transconductor, where the plan has Gm1. With four
 inverting sections the overall sign is positive, so the output pair needs no crossing.
 The fold mirror's offset in S1 is held by the servo like the others.
+
+Revised level plan
+------------------
+
+The section outputs were moved from about 0.74 V to vref, near 0.29 V, and node 2
+became an upper node over NMOS followers, so that the level chain fits 1.08 V at
+ss_cold. The references are now replicas (vref over a replica of B2's sink, vrl over a
+replica follower), the followers and headroom-setting sinks run on flat currents, and
+rtune scales R3, R4 and R1 together. With the first circuit the sections passed no
+signal at ss_cold and ss_hot; the revised circuit passes signal and trims at every
+corner of the level plan. The levels are in ``levels.rst``.
+
+Node-2 sink out of ratio with the X3 sink
+-----------------------------------------
+
+With both sinks on one line, the node-2 sink at 0.7 V of Vds carried 30 to 60 % more
+current per width than the X3 sink at 0.16 to 0.21 V, so R3 carried current the wrong
+way at ss_cold and B1's sink went into triode. The node-2 sink now has a cascode whose
+gate is vrl, so its lower device sits near 0.3 V like the X3 sink, and it is 0.8 of
+the X3 sink's width so that R3 always carries current into X3.
+
+Operating point of four sections
+--------------------------------
+
+ngspice found no operating point for four sections in a row, although one to three
+sections converged at once. The cells now carry ``.nodeset`` lines with their working
+levels, and the simulator options are ``abstol=1e-10 vntol=1e-5`` (with
+``reltol=1e-4``); with those the operating point is found at every corner of the level
+plan in seconds. Tried on the four-section chain at ss_cold and not enough on their own:
+more iterations (itl1), more gmin steps, a larger gmin, rshunt, and a transient
+operating point (optran).
+
+cmfb loop through the section
+-----------------------------
+
+The first revised cmfb drove all of node 1's load current, with 2.4 pF on its output,
+and the biquads' common-mode loops crossed near 55 MHz with negative margin (-84 to
+-76 degrees at tt), because a section's own response from its load current to its
+output rolls off twice near its f0. The node-1 load is now split into a constant-gm part
+and a cmfb part at six times the amplifier's output diode, and the amplifier's output
+carries 18 pF. The biquads' loops read 69 to 79 degrees at tt. S1's loop, which acts on
+the X sinks, read 47.5 degrees at eight times the mirror and 49.8 degrees at four
+times, and stays open (row loop_pm).
+
+Output stage
+------------
+
+An output stage with a PMOS follower input, a local feedback loop to a wide output
+device and its own common-mode loop was designed as a block (gain -0.15 dB, 1.47 GHz,
+HD3 -63 to -71 dBc over five corners in its own bench), but with it the whole filter
+found no operating point in ngspice at tt within 100 s. The stage used now is a 300 ohm
+rppd level shift from each S4 output to its pin, with a source at the pin that the
+common-mode loop sets and a matched sink at the S4 output, so that S4's follower drives
+the pin and carries no DC current from it. The pins rest at twice vref (0.55 to 0.60 V).
+Its loop is not broken in the stability bench yet (pending outbuf_cm_loop).
+
+Gain and tuning range away from tt
+----------------------------------
+
+The whole ``signoff run`` of this landing (trim bench, schematic netlist) gives:
+
+=========== ========= ============== ============ =========
+Corner      fc error  fc before trim ripple       gain
+=========== ========= ============== ============ =========
+tt          -0.57 %   +2.87 %        2.50 %       +0.10 dB
+ss_cold     +1.34 %   -2.29 %        4.01 %       -5.27 dB
+ss_hot      -8.12 %   -27.7 %        1.05 %       -3.01 dB
+ff_cold     +15.3 %   +48.8 %        4.90 %       +2.18 dB
+=========== ========= ============== ============ =========
+
+The corner frequency moves far more than the rppd and cmim spread (-19 to +21 %) because
+each node's capacitance is 40 to 60 % device parasitics (fitted at tt: 300 fF at S1's
+node, 200 to 390 fF at the biquad nodes), and the follower gains (0.65 to 0.78 over the
+corners) and the loop gains set by node 1 and node 2 (19 to 37 kohm) move with the
+devices, which also moves the gain. The capacitor banks tune only their own share, so
+their range does not reach. Three changes were made and recorded so far:
+
+1. B2 from 160/1 um to 150/0.5 um, B1 from 80 to 40 um and the node-1 loads from 120 to
+   80 um: the fitted parasitics fell from 230 to 460 fF to 130 to 390 fF per node, and
+   every section met its f0, Q and gain at tt within 2 %.
+2. S4 scaled to 1.5 kohm (R4) so that its C2 bank is not at its floor: S4's C2 bank
+   went from -87 fF needed to +64 fF.
+3. The cmfb load split (above): the trimmed gain at tt moved from -1.02 dB to +0.10 dB
+   after R1 was refitted.
+
+fc_error stays pending at ss_hot and ff_cold, and passband_gain at ss_cold, ss_hot and
+ff_cold. Group delay ripple is met at every corner. The next step
+is to take node 1 and node 2's resistance up (the reference paper's positive-feedback
+output stage) and the followers' gain spread out of the loops.
+
+HD3 at tt
+---------
+
+HD3 at 400 mVpp and 25 MHz reads -39.6 dBc at tt, up from -22 dBc in the first circuit
+(-44.2 dBc at ff_cold, -28.7 dBc at ss_hot, -21.0 dBc at ss_cold),
+because node 2 now sits 0.56 V under vdd at tt instead of 50 mV over its sink's Vdsat. The row
+stays pending. Node 2's resistance falls from 22 to 16 kohm between the negative and the
+positive peak (block bench gm at tt), and the loop gain around each biquad, estimated from the section fit and the node
+resistances, is only about 4, so the node's nonlinear resistance reaches the output. The per-biquad HD3 bench and
+the 6 dB lower internal swing of the plan are the next steps.

@@ -3,10 +3,12 @@ Design review
 
 The plan was reviewed before any circuit work, by reading and arithmetic, and every
 finding below has a fix in the plan. A second reading of the plan added cases C1 and
-C2. The last column names what covers the finding in this landing: a row of the
+C2. After the first circuit, a review of the revised level plan added R13 to R17. The last column names what covers the finding in this landing: a row of the
 specification run by ``signoff``, a block bench (``make gm``, ``make sections``,
 ``make dcchart``), a unit test, or the entry of ``signoff/pending`` that holds it open.
-Figures are from the schematic netlist at tt unless a corner is named.
+Figures are from the schematic netlist of the revised circuit, printed by the whole
+``signoff run signoff/reef_delay.toml`` of this landing or by the named block bench, at
+tt unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -24,45 +26,48 @@ Figures are from the schematic netlist at tt unless a corner is named.
      - r_x, the driving follower's resistance and the replica's share of the X
        current are designed into R1 and S1's input resistor; fc is read 3.01 dB
        below the 1 MHz gain.
-     - Row passband_gain (trim gain_db, 0.10 dB at tt). Block bench gm prints
-       r_x (89 ohm for gm1pf, 179 ohm for gm3pf). Unit test on a response with
-       -0.5 dB of gain. Other corners are pending.
+     - Row passband_gain (trim gain_db, +0.10 dB at tt, -5.27 dB at ss_cold,
+       -3.01 dB at ss_hot, +2.18 dB at ff_cold). Block bench gm prints r_x (111 ohm for gm1pf and 147
+       ohm for gm3pf at tt, 255 and 327 ohm at ss_cold). Unit test on a response
+       with -0.5 dB of gain. The corners are pending.
    * - R2
      - A fold mirror fast enough for the bandwidth gives 77 to 104 mV of output
        offset at 3 sigma.
      - serious
      - Gm1 has no fold. A continuous offset servo injects at S1's X nodes, with its
        corner at most 50 kHz.
-     - Row offset (30 samples), met with -5.5 to +6.0 mV at 3 sigma, and row
-       loop_pm, where the servo has 88.7 degrees of margin at tt.
+     - Row offset (30 samples), met with -7.4 to +8.3 mV at 3 sigma, and row
+       loop_pm, where the servo has 87.9 to 89.8 degrees over the corners.
    * - R3
      - Fold diode, common-gate device and sink do not stack in 1.08 V at ss_cold.
      - serious
      - DC chart of every section at ss_cold and ff_cold before sizing, kept in
        ``doc/dc_chart_*.txt`` with Vds - Vdsat of every device.
-     - Block bench dcchart. At ss_cold the first cut misses its chart (see
-       DC levels in the design notes), so every row at ss_cold is pending.
+     - Block bench dcchart at every corner and ``make levels`` (``doc/levels.rst``).
+       The revised circuit passes signal at every corner, but some devices still
+       sit under the 50 mV rule at rest (see the level plan).
    * - R4
      - A fold output of 14 to 43 kohm sets the gain and lowers Q.
      - serious
      - At least 400 kohm at node 2 and 100 kohm at node 1.
-     - Block bench gm prints 163 kohm at node 1 and 11 kohm at node 2. Node 2
-       misses its figure. The gain and Q loss are designed into R1 and the
-       capacitors for now, and the node stays open in the pending list.
+     - Block bench gm prints 21 kohm at node 1 and 19 kohm at node 2 at tt (34 and
+       31 kohm at ss_cold). Both miss their figures, which stay open in the pending
+       list (node2_resistance).
    * - R5
      - r_x drifts with temperature under a constant bias current.
      - serious
      - Common-gate branches biased from a constant-gm cell on rppd, started
        from ibias.
-     - Rows passband_gain and startup at every corner. Both are pending away
-       from tt.
+     - Rows passband_gain and startup at every corner. passband_gain is pending
+       away from tt.
    * - R6
      - R4's DC current starves the common-gate branch and B2, and HD3 fails at tt.
      - serious
-     - Node 1 and B2's output sit at the same level, so R4 carries no DC current.
-       Gm1 branches carry at least 0.16 mA and B2 at least 0.7 mA.
-     - Row hd3. It is pending, because node 2 sits 60 mV above its sink's Vdsat
-       and clips at 400 mVpp (-22 dBc at tt). The B2 block bench is not built yet.
+     - R4's DC current (about 0.2 mA) is budgeted in the node-1 loads and in B2's
+       sink. Gm1 branches carry 0.22 mA at tt. B2 carries 0.5 mA, below the
+       0.7 mA of the plan, because a larger B2 adds too much capacitance to node 2.
+     - Row hd3, pending (-39.6 dBc at tt, -44.2 dBc at ff_cold, -21.0 dBc at
+       ss_cold). The B2 block bench is not built yet.
    * - R7
      - S1's common mode had no resistive path, so its cmfb had 9 to 33 degrees of
        margin.
@@ -76,32 +81,35 @@ Figures are from the schematic netlist at tt unless a corner is named.
      - Every capacitor is fitted against the section's measured response, which
        holds this term and the others.
      - Block bench sections prints each section's fitted f0 and Q against
-       design. Row gd_ripple (0.87 % at tt).
+       design. Row gd_ripple, met at every corner (1.05 to 4.90 %).
    * - R9
      - The positive-feedback loop broken in circuit reads T0/(1 + gm R), so a T0
        of 1.2 would pass.
      - serious
      - pf_loop_gain is the peak of T(jw) with the loop's X node held at AC ground.
-     - Row pf_loop_gain, and the planted fault ``tests/faults/r9_high_t0.patch``,
-       which raises T0 of gm1pf above 0.8 and must fail that row.
+     - Row pf_loop_gain (0.30 to 0.61 over the corners), the project's row
+       pf_loop_gain_mismatch (30 samples at tt, 0.84 at worst, pending), and the
+       planted fault ``tests/faults/r9_high_t0.patch``, which raises T0 of gm1pf
+       above 0.8 and failed that row in the whole run.
    * - R10
      - One degree of excess phase in every biquad loop moves fc 2.3 %.
      - serious
      - Excess phase is budgeted per loop and designed into C1 and C2; trim
        absorbs the fc shift.
-     - Block bench sections prints a fitted delay term as phase at f0 (11 to 43
-       degrees). It lumps the loop's excess phase with the section's own delay, so
-       it is an upper bound. A trim at rtune 000 and 111 is not built yet.
+     - Block bench sections prints a fitted delay term as phase at f0 (6 degrees
+       for S1, 29 to 35 degrees for the biquads at tt). It lumps the loop's excess
+       phase with the section's own delay, so it is an upper bound. A trim at rtune
+       000 and 111 is not built yet.
    * - R11
      - The reset code gave 1.06 C, so the untrimmed fc read -5 % with no error.
      - minor
      - ctune nominal at 3'b011, rtune nominal at 3'b100.
-     - Row fc_untrimmed (-0.8 % at tt).
+     - Row fc_untrimmed (+2.8 % at tt).
    * - R12
      - Resistors give 27 nV/rtHz and undegenerated current sources add more.
      - minor
      - Stretch row. Degenerate current sources where headroom allows.
-     - Row noise (stretch), 135 nV/rtHz at tt, printed unmet.
+     - Row noise (stretch), printed unmet (126 nV/rtHz at tt).
    * - C1
      - The startup bench passes a filter that never starts: a dead constant-gm
        cell leaves both outputs near 0 V, which settle at once.
@@ -118,6 +126,54 @@ Figures are from the schematic netlist at tt unless a corner is named.
      - serious
      - Every bank switch is listed in the DC chart with |Vgs| - |Vth| at its own
        source level, so body effect is in the threshold.
-     - Block bench dcchart. R4's PMOS switches have 0.22 V at tt and 0.20 V at
-       ff_cold. At ss_cold the section levels are not yet right, so the case
-       stays open in the pending list.
+     - Block bench dcchart. R4's switches are now NMOS at the output end with at
+       least 0.22 V at ss_cold; S1's RL PMOS switches have 0.16 V at ss_cold and
+       0.13 V at ff_cold, so the case stays open (rbank_switch_overdrive).
+   * - R13
+     - Node 2 as an upper node has no room for a cascode at ss_cold, so one PMOS
+       sets its resistance (14 to 51 kohm at rest, 6 to 16 kohm at the peak), and
+       three biquads in phase give about -38 dBc.
+     - serious
+     - Node 2's resistance is measured at rest and at the +/- 0.12 V peaks, and each
+       biquad is held to -55 dBc at its own swing.
+     - Block bench gm prints node 2 at rest and at both peaks (19, 16 and 22 kohm at
+       tt; 31, 25 and 36 kohm at ss_cold). Row hd3 at every corner (-39.6 dBc at
+       tt). The per-biquad HD3 in the section bench and the 6 dB swing reduction
+       are not built yet.
+   * - R14
+     - A section output reference that follows vdd moves the output from 0.31 V to
+       0.66 V over the corners, and R4's current from 250 uA to -10 uA.
+     - serious
+     - Section outputs are set from the bottom by vref, a flat current through rppd
+       over a replica of B2's sink. The output stage has its own common-mode loop
+       to twice vref.
+     - ``make levels``: section outputs 0.26 to 0.30 V and pins 0.55 to 0.60 V over
+       the five corners of the level plan. Row startup checks the pins' 0.45 to
+       0.75 V window (met at every corner, 9.9 to 11.5 us for the 10 us ramp).
+   * - R15
+     - An NMOS cmfb pair needs 0.58 V of input common mode at ss_cold, so at 0.31 V
+       nothing sets the level.
+     - serious
+     - The cmfb senses with a wide PMOS pair in weak inversion (Vsg about 0.45 V),
+       its tail fed from a local 1 uA/um PMOS diode.
+     - Row loop_pm at every corner (the biquads' loops 58.8 to 82.7 degrees, S1's
+       loop 40.3 to 58.6 degrees, pending) and row startup (met at every corner). The DC chart lists the cmfb devices at every
+       corner.
+   * - R16
+     - The constant-gm current spans 2.05 times over the corners, so followers
+       sized at tt starve at ss_cold.
+     - serious
+     - Followers, B2, the output stage and every headroom-setting sink take a flat
+       current from ibias (lines vbl, ibias and vbfp). Only the common-gate
+       branches and the node-2 sinks take the constant-gm current.
+     - Row power (18.9 mW at tt). ``make levels`` prints each branch current at the
+       five corners (B2 0.42 to 0.53 mA, S1's follower 0.64 to 0.75 mA).
+   * - R17
+     - NMOS switches at S1's RL midpoint see 0.31 V of Vgs and stay off.
+     - serious
+     - Every switch's type and end come from the level table. RL takes PMOS
+       switches at the vrl end, and every other resistor NMOS switches at its low
+       end.
+     - DC chart switch overdrive at every corner (S1's RL switches 0.13 to 0.17 V,
+       below 150 mV at ff_cold). Row passband_gain over the rtune sweep is printed
+       by the trim bench.

@@ -171,8 +171,10 @@ def levels():
             if match:
                 values[match.group(1)] = float(match.group(2))
         chart = dcchart(log)
+        # devices that carry current; an off bank switch has no Vds to keep
         margin = min(float(line.split()[-1]) for line in chart.splitlines()[1:]
-                     if re.match(r"^  xdut\.xs[1-4]\.", line) and len(line.split()) == 6)
+                     if re.match(r"^  xdut\.xs[1-4]\.", line) and len(line.split()) == 6
+                     and abs(float(line.split()[1])) > 1.0)
         columns[corner] = (values, margin)
     width = 12
     head = f"{'=' * 34} " + " ".join("=" * width for _ in LEVEL_CORNERS)
@@ -201,7 +203,7 @@ def levels():
         out.append(f"{label:34s} " + " ".join(cells))
     supply = [f"{columns[c][0]['-i(vdd)'] * 1e3:{width}.2f}" for c in LEVEL_CORNERS]
     out.append(f"{'supply current (mA)':34s} " + " ".join(supply))
-    out += [head, "", "Smallest Vds - Vdsat of the section devices at rest (V)", "-" * 56, "", head,
+    out += [head, "", "Smallest Vds - Vdsat of the conducting section devices at rest (V)", "-" * 67, "", head,
             f"{'':34s} " + " ".join(f"{c:{width}s}" for c in LEVEL_CORNERS), head,
             f"{'margin':34s} " + " ".join(f"{columns[c][1]:{width}.3f}" for c in LEVEL_CORNERS), head, ""]
     path = ROOT / "doc" / "levels_table.rst"
