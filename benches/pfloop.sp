@@ -164,10 +164,10 @@ alter vxp7 dc = $&level
 let level = v(xs4_a.n2p)
 alter vop7 dc = $&level
 ac dec 20 1 10g
-let f = real(frequency)
 
-* combine each pair (Middlebrook), negate so that positive feedback reads positive,
-* and take the peak from 1 MHz
+* combine each positive-feedback pair (Middlebrook): T = (Tv Ti - 1)/(Tv + Ti + 2)
+* negate T so that positive feedback reads positive, and take its peak from 1 MHz
+let f = real(frequency)
 foreach k p1 p2 p3 p4 p5 p6 p7
   let tv = -v(pf_v$k)/v(g_v$k)
   let ti = -i(vri$k)/i(vli$k)

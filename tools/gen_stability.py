@@ -84,19 +84,7 @@ def pf_copy(label, cell):
     return lines
 
 
-CONTROL = """.control
-* copy each transconductor's X and output levels from filter copy a
-op
-{levels}
-
-* run the series-voltage injection
-ac dec 20 1 10g
-set vrun = $curplot
-
-* keep Tv = -v(driver side)/v(load side) of each loop
-{tv}
-
-* combine each positive-feedback pair (Middlebrook): T = (Tv Ti - 1)/(Tv + Ti + 2)
+PF_PEAK = """* combine each positive-feedback pair (Middlebrook): T = (Tv Ti - 1)/(Tv + Ti + 2)
 * negate T so that positive feedback reads positive, and take its peak from 1 MHz
 let f = real(frequency)
 foreach k {pf}
@@ -118,7 +106,21 @@ foreach k {pf}
   echo "loop $k"
   echo "pf_loop_gain = $&peak"
 end
+"""
 
+CONTROL = """.control
+* copy each transconductor's X and output levels from filter copy a
+op
+{levels}
+
+* run the series-voltage injection
+ac dec 20 1 10g
+set vrun = $curplot
+
+* keep Tv = -v(driver side)/v(load side) of each loop
+{tv}
+
+{pf_peak}
 * run the shunt-current injection in the filter copies
 {shunt}
 ac dec 20 1 10g
@@ -171,30 +173,8 @@ PF_CONTROL = """.control
 op
 {levels}
 ac dec 20 1 10g
-let f = real(frequency)
 
-* combine each pair (Middlebrook), negate so that positive feedback reads positive,
-* and take the peak from 1 MHz
-foreach k {pf}
-  let tv = -v(pf_v$k)/v(g_v$k)
-  let ti = -i(vri$k)/i(vli$k)
-  let tpf = -(tv*ti - 1)/(tv + ti + 2)
-  let mg = mag(tpf)
-  let peak = 0
-  let n = length(mg)
-  let i = 0
-  while i < n
-    if f[i] >= 1e6
-      if mg[i] > peak
-        let peak = mg[i]
-      end
-    end
-    let i = i + 1
-  end
-  echo "loop $k"
-  echo "pf_loop_gain = $&peak"
-end
-.endc
+{pf_peak}.endc
 .end
 """
 
@@ -203,6 +183,10 @@ HEADER = ["vdd vdd 0 {vdd}", "vss vss 0 0", "vcm cmi 0 0.6",
           "vr2 rtune2 0 {vdd}", "vr1 rtune1 0 0", "vr0 rtune0 0 0", ""]
 INCLUDES = [".include ../cells/bqhalf.spice", ".include ../cells/sec1.spice", ".include ../cells/sec2.spice",
             ".include ../cells/sec3.spice", ".include ../cells/sec4.spice", ""]
+
+
+def pf_peak():
+    return PF_PEAK.format(pf=" ".join(p[0] for p in PF_LOOPS))
 
 
 def pf_levels():
@@ -222,7 +206,7 @@ def pf_deck():
     lines.append("")
     for label, cell, _, _, _ in PF_LOOPS:
         lines += pf_copy(label, cell) + [""]
-    lines.append(PF_CONTROL.format(levels="\n".join(pf_levels()), pf=" ".join(p[0] for p in PF_LOOPS)))
+    lines.append(PF_CONTROL.format(levels="\n".join(pf_levels()), pf_peak=pf_peak()))
     return "\n".join(lines)
 
 
@@ -248,7 +232,7 @@ def main():
         shunt += [f"alter @vvp{k}[acmag] = 0", f"alter @vvn{k}[acmag] = 0",
                   f"alter @iip{k}[acmag] = {amp}", f"alter @iin{k}[acmag] = {amp}"]
     lines.append(CONTROL.format(levels="\n".join(levels), tv="\n".join(tv), ti="\n".join(ti),
-                                shunt="\n".join(shunt), pf=" ".join(p[0] for p in PF_LOOPS),
+                                shunt="\n".join(shunt), pf_peak=pf_peak(),
                                 copies=" ".join(k for k, _ in COPIES)))
     for name, text in (("stability.sp", "\n".join(lines)), ("pfloop.sp", pf_deck())):
         (BENCHES / name).write_text(text)
