@@ -194,6 +194,13 @@ their range does not reach. Three changes were made and recorded so far:
 3. The cmfb load split (above): the trimmed gain at tt moved from -1.02 dB to +0.10 dB
    after R1 was refitted.
 
+The capacitors were fitted at tt on the four sections with S4 loaded by 150 fF. In the
+whole filter the output stage loads S4 with its pin's 1 pF through 300 ohm, and the
+sections bench (``make sections``, tt, reset codes) reads S4 at 167 MHz and Q 1.09
+against 205 MHz and 1.126, and the other sections within 5 % of f0 and 4 % of Q. Trim
+takes up the fc shift and the ripple at tt is 2.50 %, but S4's bank values are to be
+refitted with the output stage in place.
+
 fc_error stays pending at ss_hot and ff_cold, and passband_gain at ss_cold, ss_hot and
 ff_cold. Group delay ripple is met at every corner. The next step
 is to take node 1 and node 2's resistance up (the reference paper's positive-feedback

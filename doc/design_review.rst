@@ -96,8 +96,8 @@ tt unless a corner is named.
      - serious
      - Excess phase is budgeted per loop and designed into C1 and C2; trim
        absorbs the fc shift.
-     - Block bench sections prints a fitted delay term as phase at f0 (6 degrees
-       for S1, 29 to 35 degrees for the biquads at tt). It lumps the loop's excess
+     - Block bench sections prints a fitted delay term as phase at f0 (6.3 degrees
+       for S1, 27.9 to 28.9 degrees for the biquads at tt, reset codes). It lumps the loop's excess
        phase with the section's own delay, so it is an upper bound. A trim at rtune
        000 and 111 is not built yet.
    * - R11
