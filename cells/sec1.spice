@@ -30,8 +30,10 @@ xbn nn outn vbl vdd vss sfbuf2
 * output common mode through extra X sinks, so that the common-gate current
 * equals the load current whatever R carries
 xcm cmp cmn vref e ctl ibias vdd vss cmfb
-* four times the cmfb mirror: 40 uA a side at balance, which holds the loop gain
-* low enough for its margin
+* four times the cmfb mirror: 40 uA a side at balance
+* 15 pF more on the amplifier output: the X sinks act on the node through the
+* common-gate devices with no loss, so this loop has more gain than a biquad's
+xce e vss cap_cmim w=100u l=100u
 xm4 xp e vss vss sg13_lv_nmos w=20u l=0.5u ng=2
 xm5 xn e vss vss sg13_lv_nmos w=20u l=0.5u ng=2
 

@@ -150,8 +150,13 @@ and the biquads' common-mode loops crossed near 55 MHz with negative margin (-84
 output rolls off twice near its f0. The node-1 load is now split into a constant-gm part
 and a cmfb part at six times the amplifier's output diode, and the amplifier's output
 carries 18 pF. The biquads' loops read 69 to 79 degrees at tt. S1's loop, which acts on
-the X sinks, read 47.5 degrees at eight times the mirror and 49.8 degrees at four
-times, and stays open (row loop_pm).
+the X sinks, read 47.5 degrees at tt with the X sinks at eight times the mirror and 49.8
+degrees at four times. With 15 pF more on S1's amplifier output it reads 56.1 degrees at
+tt, 65.0 at ss_hot, 47.1 at ss_cold and 46.9 at ff_cold. Halving the X-sink ratio as
+well gave only 50.0 degrees at ff_cold and put the X sinks in triode at ss_cold, so it
+was not kept. Each figure is from ``signoff sim signoff/reef_delay.toml stability
+--corner NAME`` on the schematic. The small gain from more capacitance points to a
+second pole near the crossing, not found yet, and the loop stays open (row loop_pm).
 
 Output stage
 ------------

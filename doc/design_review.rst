@@ -157,7 +157,7 @@ tt unless a corner is named.
      - The cmfb senses with a wide PMOS pair in weak inversion (Vsg about 0.45 V),
        its tail fed from a local 1 uA/um PMOS diode.
      - Row loop_pm at every corner (the biquads' loops 58.8 to 82.7 degrees, S1's
-       loop 40.3 to 58.6 degrees, pending) and row startup (met at every corner). The DC chart lists the cmfb devices at every
+       loop 46.9 to 65.0 degrees, pending) and row startup (met at every corner). The DC chart lists the cmfb devices at every
        corner.
    * - R16
      - The constant-gm current spans 2.05 times over the corners, so followers

@@ -37,7 +37,7 @@ ss_hot (1.08 V, 85 C, wcs), ff_cold (1.32 V, -40 C, bcs).
 | passband_gain (dB) | within 0.5 | trim | +0.10 | -5.27 | -3.01 | +2.18 | missed away from tt |
 | hd3 (dBc) | at most -42 | hd3 | -39.6 | -21.0 | -28.7 | -44.2 | missed but at ff_cold |
 | offset (mV, 3 sigma, 30 samples) | within 15 | offset | -7.4 to +8.3 | | | | met |
-| loop_pm (deg, worst loop) | at least 55 | stability | 49.8 | 41.4 | 58.6 | 40.3 | missed (S1's cmfb) |
+| loop_pm (deg, worst loop) | at least 55 | stability | 56.1 | 47.1 | 65.0 | 46.9 | missed (S1's cmfb) |
 | pf_loop_gain | at most 0.8 | stability | 0.55 | 0.56 | 0.53 | 0.61 | met |
 | pf_loop_gain_mismatch (30 samples, project row) | at most 0.8 | pfloop | 0.84 | | | | missed |
 | startup (us, 10 us ramp) | at most 20 | startup | 9.98 | 9.94 | 10.1 | 11.5 | met |
