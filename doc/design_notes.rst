@@ -173,7 +173,7 @@ Its loop is not broken in the stability bench yet (pending outbuf_cm_loop).
 Gain and tuning range away from tt
 ----------------------------------
 
-The whole ``signoff run`` of this landing (trim bench, schematic netlist) gives:
+The whole ``.ci/run`` of this landing (trim bench, schematic netlist) gives:
 
 =========== ========= ============== ============ =========
 Corner      fc error  fc before trim ripple       gain
@@ -214,8 +214,8 @@ output stage) and the followers' gain spread out of the loops.
 HD3 at tt
 ---------
 
-HD3 at 400 mVpp and 25 MHz reads -39.6 dBc at tt, up from -22 dBc in the first circuit
-(-44.2 dBc at ff_cold, -28.7 dBc at ss_hot, -21.0 dBc at ss_cold),
+HD3 at 400 mVpp and 25 MHz reads -39.5 dBc at tt, up from -22 dBc in the first circuit
+(-44.2 dBc at ff_cold, -28.7 dBc at ss_hot, -20.9 dBc at ss_cold),
 because node 2 now sits 0.56 V under vdd at tt instead of 50 mV over its sink's Vdsat. The row
 stays pending. Node 2's resistance falls from 22 to 16 kohm between the negative and the
 positive peak (block bench gm at tt), and the loop gain around each biquad, estimated from the section fit and the node

@@ -7,7 +7,7 @@ C2. After the first circuit, a review of the revised level plan added R13 to R17
 specification run by ``signoff``, a block bench (``make gm``, ``make sections``,
 ``make dcchart``), a unit test, or the entry of ``signoff/pending`` that holds it open.
 Figures are from the schematic netlist of the revised circuit, printed by the whole
-``signoff run signoff/reef_delay.toml`` of this landing or by the named block bench, at
+``.ci/run`` (``signoff run signoff/reef_delay.toml``) of this landing or by the named block bench, at
 tt unless a corner is named.
 
 .. list-table::
@@ -36,7 +36,7 @@ tt unless a corner is named.
      - serious
      - Gm1 has no fold. A continuous offset servo injects at S1's X nodes, with its
        corner at most 50 kHz.
-     - Row offset (30 samples), met with -7.4 to +8.3 mV at 3 sigma, and row
+     - Row offset (30 samples), met with -4.5 to +6.2 mV at 3 sigma, and row
        loop_pm, where the servo has 87.9 to 89.8 degrees over the corners.
    * - R3
      - Fold diode, common-gate device and sink do not stack in 1.08 V at ss_cold.
@@ -66,7 +66,7 @@ tt unless a corner is named.
      - R4's DC current (about 0.2 mA) is budgeted in the node-1 loads and in B2's
        sink. Gm1 branches carry 0.22 mA at tt. B2 carries 0.5 mA, below the
        0.7 mA of the plan, because a larger B2 adds too much capacitance to node 2.
-     - Row hd3, pending (-39.6 dBc at tt, -44.2 dBc at ff_cold, -21.0 dBc at
+     - Row hd3, pending (-39.5 dBc at tt, -44.2 dBc at ff_cold, -20.9 dBc at
        ss_cold). The B2 block bench is not built yet.
    * - R7
      - S1's common mode had no resistive path, so its cmfb had 9 to 33 degrees of
@@ -88,7 +88,7 @@ tt unless a corner is named.
      - serious
      - pf_loop_gain is the peak of T(jw) with the loop's X node held at AC ground.
      - Row pf_loop_gain (0.30 to 0.61 over the corners), the project's row
-       pf_loop_gain_mismatch (30 samples at tt, 0.84 at worst, pending), and the
+       pf_loop_gain_mismatch (30 samples at tt, 0.82 at worst, pending), and the
        planted fault ``tests/faults/r9_high_t0.patch``, which raises T0 of gm1pf
        above 0.8 and failed that row in the whole run.
    * - R10
@@ -137,7 +137,7 @@ tt unless a corner is named.
      - Node 2's resistance is measured at rest and at the +/- 0.12 V peaks, and each
        biquad is held to -55 dBc at its own swing.
      - Block bench gm prints node 2 at rest and at both peaks (19, 16 and 22 kohm at
-       tt; 31, 25 and 36 kohm at ss_cold). Row hd3 at every corner (-39.6 dBc at
+       tt; 31, 25 and 36 kohm at ss_cold). Row hd3 at every corner (-39.5 dBc at
        tt). The per-biquad HD3 in the section bench and the 6 dB swing reduction
        are not built yet.
    * - R14

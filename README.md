@@ -35,18 +35,20 @@ ss_hot (1.08 V, 85 C, wcs), ff_cold (1.32 V, -40 C, bcs).
 | fc_untrimmed (%) | reported | trim | +2.87 | -2.29 | -27.7 | +48.8 | stretch |
 | gd_ripple (%) | at most 5 | trim | 2.50 | 4.01 | 1.05 | 4.90 | met |
 | passband_gain (dB) | within 0.5 | trim | +0.10 | -5.27 | -3.01 | +2.18 | missed away from tt |
-| hd3 (dBc) | at most -42 | hd3 | -39.6 | -21.0 | -28.7 | -44.2 | missed but at ff_cold |
-| offset (mV, 3 sigma, 30 samples) | within 15 | offset | -7.4 to +8.3 | | | | met |
+| hd3 (dBc) | at most -42 | hd3 | -39.5 | -20.9 | -28.7 | -44.2 | missed but at ff_cold |
+| offset (mV, 3 sigma, 30 samples) | within 15 | offset | -4.5 to +6.2 | | | | met |
 | loop_pm (deg, worst loop) | at least 55 | stability | 56.1 | 47.1 | 65.0 | 46.9 | missed (S1's cmfb) |
 | pf_loop_gain | at most 0.8 | stability | 0.55 | 0.56 | 0.53 | 0.61 | met |
-| pf_loop_gain_mismatch (30 samples, project row) | at most 0.8 | pfloop | 0.84 | | | | missed |
+| pf_loop_gain_mismatch (30 samples, project row) | at most 0.8 | pfloop | 0.82 | | | | missed |
 | startup (us, 10 us ramp) | at most 20 | startup | 9.98 | 9.94 | 10.1 | 11.5 | met |
 | power (mW) | at most 24 | power | 19.3 | | | | met |
 | noise (nV/rtHz) | at most 60 | noise | 126 | 147 | 172 | 96 | stretch, unmet |
 
 The rows that are not met, and every part not built yet (the Verilog-A model, the sec4
 layout and their faults, the crossings), are listed with their reasons in
-`signoff/pending`. The level plan and its table at five corners are in
+`signoff/pending`. The whole `.ci/run` of this landing on a clean clone with an empty
+HOME took 9 min 24 s of wall time on 8 cores and ended `SIGNOFF OPEN`. The level plan and
+its table at five corners are in
 `doc/levels.rst`; the design failures met on the way, with the attempts on the unmet
 rows, are in `doc/design_notes.rst`.
 
