@@ -33,7 +33,8 @@ xrs4 hn vss vss rppd w=0.5u l=96u
 xcm vref vref hcm e ctl ibias vdd vss cmfb
 xra hp hcm vss rppd w=0.5u l=40u
 xrb hn hcm vss rppd w=0.5u l=40u
-* more pole on the amplifier output: the pins' loop has more gain than a section's
+* more capacitance on the amplifier output for the pins' loop, whose margin is not
+* measured yet
 xce e vss cap_cmim w=60u l=60u
 
 * starting levels for the operating point
