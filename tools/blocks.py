@@ -8,7 +8,7 @@ Writes build/blocks/CORNER/BENCH/, with a header of the corner's device
 models (the locked corner table, plus the crossing corners below) and every
 cell netlist, runs the deck benches/blocks/BENCH.sp there with ngspice, and
 prints what the bench measures.  levels runs dcchart at the five corners of
-the level plan and writes doc/levels.rst.  A failed simulation or an
+the level plan and writes doc/levels_table.rst.  A failed simulation or an
 unreadable output is an error.
 """
 
@@ -181,28 +181,25 @@ def levels():
     out = ["..", "   Written by tools/blocks.py levels from the dcchart bench; regenerate with make levels.", "",
            "Node levels (V)", "---------------", "", head,
            f"{'Node':34s} " + " ".join(f"{c:{width}s}" for c in LEVEL_CORNERS), head]
-    for label, node in LEVEL_ROWS:
-        cells = []
-        for corner in LEVEL_CORNERS:
-            value = columns[corner][0].get(node)
-            if value is None:
-                sys.exit(f"levels: {node} missing from the dcchart at {corner}")
-            cells.append(f"{value:{width}.3f}")
-        out.append(f"{label:34s} " + " ".join(cells))
-    out += [head, "", "Branch currents (uA)", "--------------------", "", head,
-            f"{'Branch':34s} " + " ".join(f"{c:{width}s}" for c in LEVEL_CORNERS), head]
-    for label, device in CURRENT_ROWS:
-        kind = "pmos" if device.split(".")[-1].startswith(("xp", "xl")) else "nmos"
-        key = f"@n.{device}.nsg13_lv_{kind}[ids]"
+    def row(label, key, digits, scale=None):
+        """One table row; a scaled row is a current, printed as a magnitude."""
         cells = []
         for corner in LEVEL_CORNERS:
             value = columns[corner][0].get(key)
             if value is None:
                 sys.exit(f"levels: {key} missing from the dcchart at {corner}")
-            cells.append(f"{abs(value) * 1e6:{width}.1f}")
-        out.append(f"{label:34s} " + " ".join(cells))
-    supply = [f"{columns[c][0]['-i(vdd)'] * 1e3:{width}.2f}" for c in LEVEL_CORNERS]
-    out.append(f"{'supply current (mA)':34s} " + " ".join(supply))
+            if scale is not None:
+                value = abs(value) * scale
+            cells.append(f"{value:{width}.{digits}f}")
+        return f"{label:34s} " + " ".join(cells)
+
+    out += [row(label, node, 3) for label, node in LEVEL_ROWS]
+    out += [head, "", "Branch currents (uA)", "--------------------", "", head,
+            f"{'Branch':34s} " + " ".join(f"{c:{width}s}" for c in LEVEL_CORNERS), head]
+    for label, device in CURRENT_ROWS:
+        kind = "pmos" if device.split(".")[-1].startswith(("xp", "xl")) else "nmos"
+        out.append(row(label, f"@n.{device}.nsg13_lv_{kind}[ids]", 1, scale=1e6))
+    out.append(row("supply current (mA)", "-i(vdd)", 2, scale=1e3))
     out += [head, "", "Smallest Vds - Vdsat of the conducting section devices at rest (V)", "-" * 67, "", head,
             f"{'':34s} " + " ".join(f"{c:{width}s}" for c in LEVEL_CORNERS), head,
             f"{'margin':34s} " + " ".join(f"{columns[c][1]:{width}.3f}" for c in LEVEL_CORNERS), head, ""]

@@ -8,15 +8,15 @@ BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
 # filter copies: (suffix, the loop that copy breaks)
 COPIES = [("a", "s1"), ("b", "s2"), ("c", "s3"), ("d", "s4"), ("e", "servo")]
 
-# positive-feedback loops: (label, cell, section, X node, output node) in copy a
+# positive-feedback loops: (label, cell, X node, output node) in copy a
 PF_LOOPS = [
-    ("p1", "gm1pf", "sec1", "xp_a", "xs1_a.np"),
-    ("p2", "gm1pf", "sec2", "xs2_a.x1p", "xs2_a.n1p"),
-    ("p3", "gm3pf", "sec2", "xs2_a.x3p", "xs2_a.n2p"),
-    ("p4", "gm1pf", "sec3", "xs3_a.x1p", "xs3_a.n1p"),
-    ("p5", "gm3pf", "sec3", "xs3_a.x3p", "xs3_a.n2p"),
-    ("p6", "gm1pf", "sec4", "xs4_a.x1p", "xs4_a.n1p"),
-    ("p7", "gm3pf", "sec4", "xs4_a.x3p", "xs4_a.n2p"),
+    ("p1", "gm1pf", "xp_a", "xs1_a.np"),
+    ("p2", "gm1pf", "xs2_a.x1p", "xs2_a.n1p"),
+    ("p3", "gm3pf", "xs2_a.x3p", "xs2_a.n2p"),
+    ("p4", "gm1pf", "xs3_a.x1p", "xs3_a.n1p"),
+    ("p5", "gm3pf", "xs3_a.x3p", "xs3_a.n2p"),
+    ("p6", "gm1pf", "xs4_a.x1p", "xs4_a.n1p"),
+    ("p7", "gm3pf", "xs4_a.x3p", "xs4_a.n2p"),
 ]
 
 BIAS = "ibias vbn vbp vbx vbfp vbl vref vrl"
@@ -28,9 +28,7 @@ def filter_copy(k, broken):
     def n(name):
         return f"{name}_{k}"
 
-    def bias_lines():
-        return " ".join(n(x) for x in BIAS.split())
-
+    bias = " ".join(n(x) for x in BIAS.split())
     codes = " ".join(n(x) for x in CODES.split())
     section_bias = " ".join(n(x) for x in BIAS.split() if x != "vbfp")
     sense = {f"s{i}": (n(f"o{i}p"), n(f"o{i}n")) for i in range(1, 5)}
@@ -39,7 +37,7 @@ def filter_copy(k, broken):
     lines = [f"* filter copy {k}: {broken} loop broken" if broken != "none" else f"* filter copy {k}",
              f"rip{k} cmi {n('inp')} 50", f"rin{k} cmi {n('inn')} 50",
              f"ib{k} vdd {n('ibias')} 100u",
-             f"xbias_{k} {bias_lines()} vdd vss bias",
+             f"xbias_{k} {bias} vdd vss bias",
              f"xtune_{k} ctune0 ctune1 ctune2 rtune0 rtune1 rtune2 {codes} vdd vss tunedrv",
              f"xs1_{k} {n('inp')} {n('inn')} {n('o1p')} {n('o1n')} {n('xp')} {n('xn')} "
              f"{sense['s1'][0]} {sense['s1'][1]} {codes} {section_bias} vdd vss sec1"]
@@ -191,7 +189,7 @@ def pf_peak():
 
 def pf_levels():
     levels = []
-    for label, _, _, x, out in PF_LOOPS:
+    for label, _, x, out in PF_LOOPS:
         levels += [f"let level = v({x})", f"alter vx{label} dc = $&level",
                    f"let level = v({out})", f"alter vo{label} dc = $&level"]
     return levels
@@ -202,9 +200,9 @@ def pf_deck():
     lines = ["* pfloop: peak positive-feedback loop gain of every transconductor",
              "* written by tools/gen_stability.py; regenerate with make decks"] + INCLUDES
     lines += ["* supply, input common mode and reset codes"] + HEADER
-    lines += [line for line in filter_copy("a", "none") if not line.startswith(("vmp", "vvp", "iip", "vmn", "vvn", "iin", "* series"))]
+    lines += filter_copy("a", "none")
     lines.append("")
-    for label, cell, _, _, _ in PF_LOOPS:
+    for label, cell, _, _ in PF_LOOPS:
         lines += pf_copy(label, cell) + [""]
     lines.append(PF_CONTROL.format(levels="\n".join(pf_levels()), pf_peak=pf_peak()))
     return "\n".join(lines)
@@ -216,7 +214,7 @@ def main():
              + ["* supply, input common mode and reset codes"] + HEADER)
     for k, broken in COPIES:
         lines += filter_copy(k, broken) + [""]
-    for label, cell, _, _, _ in PF_LOOPS:
+    for label, cell, _, _ in PF_LOOPS:
         lines += pf_copy(label, cell) + [""]
     levels = pf_levels()
     tv, ti, shunt = [], [], []
