@@ -39,13 +39,15 @@ xn9 rr vbl vss vss sg13_lv_nmos w=40u l=0.5u ng=4
 xcr vref vss cap_cmim w=30u l=30u
 
 * S1 midpoint reference: the same level plus a replica follower's Vgs
-* xn10 is sfbuf2's follower at 1/27.5 of its width and current, bulk on vss like it
-* 20 uA from a local 1 uA/um PMOS diode, which keeps its Vds under vrl at 1.08 V
+* xn10 is sfbuf2's follower at 1/2.75 of its width and current, bulk on vss like it
+* 200 uA from a local 1 uA/um PMOS diode, which keeps its Vds under vrl at 1.08 V;
+* S1's RL halves return their common-mode current here, so the chain is scaled for
+* about 2 kohm (at 20 uA its 20 kohm put a pole inside S1's cmfb loop)
 xn13 dr ibias vss vss sg13_lv_nmos w=2u l=1u ng=1
 xp10 dr dr vdd vdd sg13_lv_pmos w=20u l=1u ng=2
-xp8 vrl dr vdd vdd sg13_lv_pmos w=20u l=1u ng=2
-xn10 vrl vrl rl2 vss sg13_lv_nmos w=5.45u l=0.5u ng=1
-xrl rl2 rl3 vss rppd w=1u l=47.5u
-xn11 rl3 vbl vss vss sg13_lv_nmos w=20u l=0.5u ng=2
+xp8 vrl dr vdd vdd sg13_lv_pmos w=200u l=1u ng=20
+xn10 vrl vrl rl2 vss sg13_lv_nmos w=54.5u l=0.5u ng=6
+xrl rl2 rl3 vss rppd w=10u l=47.5u
+xn11 rl3 vbl vss vss sg13_lv_nmos w=200u l=0.5u ng=20
 xcl vrl vss cap_cmim w=40u l=40u
 .ends bias

@@ -17,7 +17,11 @@ xn2 e da vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 
 * dominant pole on the amplifier output, 18 pF: a section's own response from its
 * load current to its output rolls off twice near f0, so the loop must cross below 10 MHz
-xce e vss cap_cmim w=110u l=110u
+* four units of 55 um, since one MIM plate may hold at most 5625 um2
+xce1 e vss cap_cmim w=55u l=55u
+xce2 e vss cap_cmim w=55u l=55u
+xce3 e vss cap_cmim w=55u l=55u
+xce4 e vss cap_cmim w=55u l=55u
 
 * output current: a rise of the sensed level raises e and pulls more from ctl
 xn3 ctl e vss vss sg13_lv_nmos w=17.5u l=0.5u ng=2

@@ -19,7 +19,8 @@ xm5 g g vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 
 * X sink, constant-gm: 250 uA common gate and 31 uA replica
 xm6 x vbx vss vss sg13_lv_nmos w=280u l=1u ng=40
-* flat 60 uA for R1's DC current from the 0.28 V output level above X
-* a constant-gm share would leave the common gate 40 % short at ss_cold
-xm7 x vbl vss vss sg13_lv_nmos w=30u l=0.5u ng=3
+* flat 140 uA: R1's DC current from the 0.29 V output level above X (70 uA at tt,
+* 105 uA at ss_cold) plus a share that keeps the common gate in class A at ss_cold,
+* where the constant-gm part is lowest and R1's signal current swings +/- 75 uA
+xm7 x vbl vss vss sg13_lv_nmos w=70u l=0.5u ng=7
 .ends gm1pf

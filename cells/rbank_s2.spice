@@ -10,14 +10,14 @@ xsr41 r4s1 tb1 r4b vss sg13_lv_nmos w=3.4u l=0.13u ng=1
 xr43 r4a r4s2 vss rppd w=0.5u l=32.49u
 xsr42 r4s2 tb2 r4b vss sg13_lv_nmos w=6.7u l=0.13u ng=1
 
-* r1: 1270 ohm nominal
-xr10 r1a r1b vss rppd w=1.0u l=5.09u
-xr11 r1a r1s0 vss rppd w=0.5u l=82.94u
+* r1: 1295 ohm nominal
+xr10 r1a r1b vss rppd w=1.0u l=5.2u
+xr11 r1a r1s0 vss rppd w=0.5u l=84.57u
 xsr10 r1s0 tb0 r1b vss sg13_lv_nmos w=2.6u l=0.13u ng=1
-xr12 r1a r1s1 vss rppd w=0.5u l=41.33u
-xsr11 r1s1 tb1 r1b vss sg13_lv_nmos w=5.3u l=0.13u ng=1
-xr13 r1a r1s2 vss rppd w=0.5u l=20.53u
-xsr12 r1s2 tb2 r1b vss sg13_lv_nmos w=10.6u l=0.13u ng=1
+xr12 r1a r1s1 vss rppd w=0.5u l=42.15u
+xsr11 r1s1 tb1 r1b vss sg13_lv_nmos w=5.2u l=0.13u ng=1
+xr13 r1a r1s2 vss rppd w=0.5u l=20.94u
+xsr12 r1s2 tb2 r1b vss sg13_lv_nmos w=10.4u l=0.13u ng=1
 
 * r3: 1650 ohm nominal
 xr30 r3a r3b vss rppd w=1.0u l=6.7u

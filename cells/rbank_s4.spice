@@ -10,14 +10,14 @@ xsr41 r4s1 tb1 r4b vss sg13_lv_nmos w=4.5u l=0.13u ng=1
 xr43 r4a r4s2 vss rppd w=0.5u l=24.3u
 xsr42 r4s2 tb2 r4b vss sg13_lv_nmos w=9.0u l=0.13u ng=1
 
-* r1: 968 ohm nominal
-xr10 r1a r1b vss rppd w=1.0u l=3.82u
-xr11 r1a r1s0 vss rppd w=0.5u l=63.15u
-xsr10 r1s0 tb0 r1b vss sg13_lv_nmos w=3.5u l=0.13u ng=1
-xr12 r1a r1s1 vss rppd w=0.5u l=31.44u
-xsr11 r1s1 tb1 r1b vss sg13_lv_nmos w=7.0u l=0.13u ng=1
-xr13 r1a r1s2 vss rppd w=0.5u l=15.58u
-xsr12 r1s2 tb2 r1b vss sg13_lv_nmos w=13.9u l=0.13u ng=1
+* r1: 987 ohm nominal
+xr10 r1a r1b vss rppd w=1.0u l=3.9u
+xr11 r1a r1s0 vss rppd w=0.5u l=64.4u
+xsr10 r1s0 tb0 r1b vss sg13_lv_nmos w=3.4u l=0.13u ng=1
+xr12 r1a r1s1 vss rppd w=0.5u l=32.06u
+xsr11 r1s1 tb1 r1b vss sg13_lv_nmos w=6.8u l=0.13u ng=1
+xr13 r1a r1s2 vss rppd w=0.5u l=15.89u
+xsr12 r1s2 tb2 r1b vss sg13_lv_nmos w=13.6u l=0.13u ng=1
 
 * r3: 1240 ohm nominal
 xr30 r3a r3b vss rppd w=1.0u l=4.97u

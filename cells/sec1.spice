@@ -9,10 +9,10 @@ xgp xp np gp gp vbn vbp vbx vbl vdd vss gm1pf
 xgn xn nn gn gn vbn vbp vbx vbl vdd vss gm1pf
 
 * flat X sink for most of R's DC current (0.4 V from the input common mode over
-* 1 kohm), on the 2 uA/um line because X at 0.2 V leaves no room for more Vdsat;
+* 1 kohm), less the 140 uA of gm1pf's own flat sink, on the 2 uA/um line because X at 0.2 V leaves no room for more Vdsat;
 * the cmfb sinks below supply the rest and so have range both ways
-xm1 xp vbl vss vss sg13_lv_nmos w=135u l=0.5u ng=14
-xm2 xn vbl vss vss sg13_lv_nmos w=135u l=0.5u ng=14
+xm1 xp vbl vss vss sg13_lv_nmos w=95u l=0.5u ng=10
+xm2 xn vbl vss vss sg13_lv_nmos w=95u l=0.5u ng=10
 
 * node loads carry the common-gate current: a constant-gm copy at 3 uA/um
 xm3 dl vbn vss vss sg13_lv_nmos w=8u l=1u ng=2
@@ -32,8 +32,10 @@ xbn nn outn vbl vdd vss sfbuf2
 xcm cmp cmn vref e ctl ibias vdd vss cmfb
 * four times the cmfb mirror: 40 uA a side at balance
 * 15 pF more on the amplifier output: the X sinks act on the node through the
-* common-gate devices with no loss, so this loop has more gain than a biquad's
-xce e vss cap_cmim w=100u l=100u
+* common-gate devices with no loss, so this loop has more gain than a biquad's;
+* two units, since one MIM plate may hold at most 5625 um2
+xce1 e vss cap_cmim w=70u l=70u
+xce2 e vss cap_cmim w=70u l=70u
 xm4 xp e vss vss sg13_lv_nmos w=20u l=0.5u ng=2
 xm5 xn e vss vss sg13_lv_nmos w=20u l=0.5u ng=2
 

@@ -1,8 +1,8 @@
 * sec2: biquad section
 .subckt sec2 inp inn outp outn cmp cmn ct0 ct1 ct2 rt0 rt1 rt2 rtb0 rtb1 rtb2 ibias vbn vbp vbx vbl vref vrl vdd vss
 * halves
-xhp x1p n1p b1p x3p n2p outp vbn vbp vbx vbl vrl vdd vss bqhalf
-xhn x1n n1n b1n x3n n2n outn vbn vbp vbx vbl vrl vdd vss bqhalf
+xhp x1p n1p b1p x3p n2p outp g1p g3p vbn vbp vbx vbl vrl vdd vss bqhalf
+xhn x1n n1n b1n x3n n2n outn g1n g3n vbn vbp vbx vbl vrl vdd vss bqhalf
 
 * R4 from node 1 to the output, R1 from the input into X1, R3 from B1 into X3
 xrp n1p outp inp x1p b1p x3p rt0 rt1 rt2 rtb0 rtb1 rtb2 vdd vss rbank_s2
@@ -26,4 +26,22 @@ xfp n1p dl vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8
 xfn n1n dl vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8
 xlp n1p ctl vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6
 xln n1n ctl vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6
+
+* estimated wire loads of the halves
+xw1 x1p vss cparasitic c=5f
+xw2 n1p vss cparasitic c=5f
+xw3 b1p vss cparasitic c=5f
+xw4 x3p vss cparasitic c=5f
+xw5 n2p vss cparasitic c=5f
+xw6 outp vss cparasitic c=10f
+xw7 g1p vss cparasitic c=3f
+xw8 g3p vss cparasitic c=3f
+xw9 x1n vss cparasitic c=5f
+xw10 n1n vss cparasitic c=5f
+xw11 b1n vss cparasitic c=5f
+xw12 x3n vss cparasitic c=5f
+xw13 n2n vss cparasitic c=5f
+xw14 outn vss cparasitic c=10f
+xw15 g1n vss cparasitic c=3f
+xw16 g3n vss cparasitic c=3f
 .ends sec2

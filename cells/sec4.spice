@@ -1,8 +1,8 @@
 * sec4: biquad section
 .subckt sec4 inp inn outp outn cmp cmn ct0 ct1 ct2 rt0 rt1 rt2 rtb0 rtb1 rtb2 ibias vbn vbp vbx vbl vref vrl vdd vss
 * halves
-xhp x1p n1p b1p x3p n2p outp vbn vbp vbx vbl vrl vdd vss bqhalf
-xhn x1n n1n b1n x3n n2n outn vbn vbp vbx vbl vrl vdd vss bqhalf
+xhp x1p n1p b1p x3p n2p outp g1p g3p vbn vbp vbx vbl vrl vdd vss bqhalf
+xhn x1n n1n b1n x3n n2n outn g1n g3n vbn vbp vbx vbl vrl vdd vss bqhalf
 
 * R4 from node 1 to the output, R1 from the input into X1, R3 from B1 into X3
 xrp n1p outp inp x1p b1p x3p rt0 rt1 rt2 rtb0 rtb1 rtb2 vdd vss rbank_s4

@@ -20,9 +20,11 @@ xn1 da da vss vss sg13_lv_nmos w=10u l=4u ng=1
 xn2 s2 da vss vss sg13_lv_nmos w=10u l=4u ng=1
 * cascode: xn2 alone would hold the amplifier's gain near 35
 xn4 vint vcas s2 vss sg13_lv_nmos w=10u l=1u ng=1
-* 15 pF integrating capacitor, returned to ref so that vint powers up near its working level
-xc3 vint vz cap_cmim w=100u l=100u
-* 6.5 kohm: its zero on xc3 cancels the 1.6 MHz sense pole
+* 15 pF integrating capacitor in two units (one MIM plate may hold at most 5625 um2),
+* returned to ref so that vint powers up near its working level
+xc3a vint vz cap_cmim w=70.7u l=70.7u
+xc3b vint vz cap_cmim w=70.7u l=70.7u
+* 6.5 kohm: its zero on xc3a and xc3b cancels the 1.6 MHz sense pole
 xrz vz ref vss rppd w=0.5u l=12.6u
 
 * cascode bias

@@ -25,10 +25,10 @@ CAP_UNITS = (0.068, 0.137, 0.273)
 # resistor's b end, chosen from the level table so that it keeps its overdrive
 # rtune spans 0.886 to 1.086 of the nominal value, linear in conductance
 RESISTORS = {
-    "rbank_s1": (("r", 1025.0, "n"), ("rl", 2000.0, "p")),
-    "rbank_s2": (("r4", 2000.0, "n"), ("r1", 1270.0, "n"), ("r3", 1650.0, "n")),
-    "rbank_s3": (("r4", 2000.0, "n"), ("r1", 1270.0, "n"), ("r3", 1650.0, "n")),
-    "rbank_s4": (("r4", 1500.0, "n"), ("r1", 968.0, "n"), ("r3", 1240.0, "n")),
+    "rbank_s1": (("r", 1045.0, "n"), ("rl", 2000.0, "p")),
+    "rbank_s2": (("r4", 2000.0, "n"), ("r1", 1295.0, "n"), ("r3", 1650.0, "n")),
+    "rbank_s3": (("r4", 2000.0, "n"), ("r1", 1295.0, "n"), ("r3", 1650.0, "n")),
+    "rbank_s4": (("r4", 1500.0, "n"), ("r1", 987.0, "n"), ("r3", 1240.0, "n")),
 }
 SCALE_LOW = 0.886
 SCALE_HIGH = 1.086
