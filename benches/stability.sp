@@ -137,135 +137,172 @@ vmne outn_e jn_e 0
 vvne sn_e jn_e dc 0 ac 0.5 180
 iine 0 jn_e dc 0 ac 0 180
 
-* p1: positive-feedback loop of a gm1pf, X and output held at their filter levels
-vxp1 x_p1 0 0.2
+* p1: positive-feedback loop of a gm1pf, X at AC ground with its filter current
+cxp1 x_p1 0 1u
+ixp1 0 x_p1 dc 0
+rxp1 x_p1 h_p1 10k
+vxp1 h_p1 0 0.2
 vop1 o_p1 0 0.6
-ibvp1 vdd ibias_vp1 100u
-xbias_vp1 ibias_vp1 vbn_vp1 vbp_vp1 vbx_vp1 vbfp_vp1 vbl_vp1 vref_vp1 vrl_vp1 vdd vss bias
-xg_vp1 x_p1 o_p1 pf_vp1 g_vp1 vbn_vp1 vbp_vp1 vbx_vp1 vbl_vp1 vdd vss gm1pf
-ibip1 vdd ibias_ip1 100u
-xbias_ip1 ibias_ip1 vbn_ip1 vbp_ip1 vbx_ip1 vbfp_ip1 vbl_ip1 vref_ip1 vrl_ip1 vdd vss bias
-xg_ip1 x_p1 o_p1 pf_ip1 g_ip1 vbn_ip1 vbp_ip1 vbx_ip1 vbl_ip1 vdd vss gm1pf
-vinjvp1 g_vp1 pf_vp1 dc 0 ac 1
-vrip1 pf_ip1 n_ip1 0
-vlip1 n_ip1 g_ip1 0
-iinjip1 0 n_ip1 dc 0 ac 1
+ibp1 vdd ibias_p1 100u
+xbias_p1 ibias_p1 vbn_p1 vbp_p1 vbx_p1 vbfp_p1 vbl_p1 vref_p1 vrl_p1 vdd vss bias
+xg_p1 x_p1 o_p1 pf_p1 g_p1 vbn_p1 vbp_p1 vbx_p1 vbl_p1 vdd vss gm1pf
+vrip1 pf_p1 n_p1 0
+vlip1 n_p1 m_p1 0
+vinjp1 g_p1 m_p1 dc 0 ac 1
+iinjp1 0 n_p1 dc 0 ac 0
 
-* p2: positive-feedback loop of a gm1pf, X and output held at their filter levels
-vxp2 x_p2 0 0.2
+* p2: positive-feedback loop of a gm1pf, X at AC ground with its filter current
+cxp2 x_p2 0 1u
+vdp2 d_p2 0 0.3
+vup2 u_p2 0 0.3
+xrp2 u_p2 u_p2 d_p2 x_p2 u_p2 u_p2 rt0_a rt1_a rt2_a rtb0_a rtb1_a rtb2_a vdd vss rbank_s2
 vop2 o_p2 0 0.6
-ibvp2 vdd ibias_vp2 100u
-xbias_vp2 ibias_vp2 vbn_vp2 vbp_vp2 vbx_vp2 vbfp_vp2 vbl_vp2 vref_vp2 vrl_vp2 vdd vss bias
-xg_vp2 x_p2 o_p2 pf_vp2 g_vp2 vbn_vp2 vbp_vp2 vbx_vp2 vbl_vp2 vdd vss gm1pf
-ibip2 vdd ibias_ip2 100u
-xbias_ip2 ibias_ip2 vbn_ip2 vbp_ip2 vbx_ip2 vbfp_ip2 vbl_ip2 vref_ip2 vrl_ip2 vdd vss bias
-xg_ip2 x_p2 o_p2 pf_ip2 g_ip2 vbn_ip2 vbp_ip2 vbx_ip2 vbl_ip2 vdd vss gm1pf
-vinjvp2 g_vp2 pf_vp2 dc 0 ac 1
-vrip2 pf_ip2 n_ip2 0
-vlip2 n_ip2 g_ip2 0
-iinjip2 0 n_ip2 dc 0 ac 1
+ibp2 vdd ibias_p2 100u
+xbias_p2 ibias_p2 vbn_p2 vbp_p2 vbx_p2 vbfp_p2 vbl_p2 vref_p2 vrl_p2 vdd vss bias
+xg_p2 x_p2 o_p2 pf_p2 g_p2 vbn_p2 vbp_p2 vbx_p2 vbl_p2 vdd vss gm1pf
+vrip2 pf_p2 n_p2 0
+vlip2 n_p2 m_p2 0
+vinjp2 g_p2 m_p2 dc 0 ac 1
+iinjp2 0 n_p2 dc 0 ac 0
 
-* p3: positive-feedback loop of a gm3pf, X and output held at their filter levels
-vxp3 x_p3 0 0.2
+* p3: positive-feedback loop of a gm3pf, X at AC ground with its filter current
+cxp3 x_p3 0 1u
+vdp3 d_p3 0 0.3
+vup3 u_p3 0 0.3
+xrp3 u_p3 u_p3 u_p3 u_p3 d_p3 x_p3 rt0_a rt1_a rt2_a rtb0_a rtb1_a rtb2_a vdd vss rbank_s2
 vop3 o_p3 0 0.6
-ibvp3 vdd ibias_vp3 100u
-xbias_vp3 ibias_vp3 vbn_vp3 vbp_vp3 vbx_vp3 vbfp_vp3 vbl_vp3 vref_vp3 vrl_vp3 vdd vss bias
-xg_vp3 x_p3 o_p3 pf_vp3 g_vp3 vbn_vp3 vbp_vp3 vbx_vp3 vrl_vp3 vdd vss gm3pf
-ibip3 vdd ibias_ip3 100u
-xbias_ip3 ibias_ip3 vbn_ip3 vbp_ip3 vbx_ip3 vbfp_ip3 vbl_ip3 vref_ip3 vrl_ip3 vdd vss bias
-xg_ip3 x_p3 o_p3 pf_ip3 g_ip3 vbn_ip3 vbp_ip3 vbx_ip3 vrl_ip3 vdd vss gm3pf
-vinjvp3 g_vp3 pf_vp3 dc 0 ac 1
-vrip3 pf_ip3 n_ip3 0
-vlip3 n_ip3 g_ip3 0
-iinjip3 0 n_ip3 dc 0 ac 1
+ibp3 vdd ibias_p3 100u
+xbias_p3 ibias_p3 vbn_p3 vbp_p3 vbx_p3 vbfp_p3 vbl_p3 vref_p3 vrl_p3 vdd vss bias
+xg_p3 x_p3 o_p3 pf_p3 g_p3 vbn_p3 vbp_p3 vbx_p3 vrl_p3 vdd vss gm3pf
+vrip3 pf_p3 n_p3 0
+vlip3 n_p3 m_p3 0
+vinjp3 g_p3 m_p3 dc 0 ac 1
+iinjp3 0 n_p3 dc 0 ac 0
 
-* p4: positive-feedback loop of a gm1pf, X and output held at their filter levels
-vxp4 x_p4 0 0.2
+* p4: positive-feedback loop of a gm1pf, X at AC ground with its filter current
+cxp4 x_p4 0 1u
+vdp4 d_p4 0 0.3
+vup4 u_p4 0 0.3
+xrp4 u_p4 u_p4 d_p4 x_p4 u_p4 u_p4 rt0_a rt1_a rt2_a rtb0_a rtb1_a rtb2_a vdd vss rbank_s3
 vop4 o_p4 0 0.6
-ibvp4 vdd ibias_vp4 100u
-xbias_vp4 ibias_vp4 vbn_vp4 vbp_vp4 vbx_vp4 vbfp_vp4 vbl_vp4 vref_vp4 vrl_vp4 vdd vss bias
-xg_vp4 x_p4 o_p4 pf_vp4 g_vp4 vbn_vp4 vbp_vp4 vbx_vp4 vbl_vp4 vdd vss gm1pf
-ibip4 vdd ibias_ip4 100u
-xbias_ip4 ibias_ip4 vbn_ip4 vbp_ip4 vbx_ip4 vbfp_ip4 vbl_ip4 vref_ip4 vrl_ip4 vdd vss bias
-xg_ip4 x_p4 o_p4 pf_ip4 g_ip4 vbn_ip4 vbp_ip4 vbx_ip4 vbl_ip4 vdd vss gm1pf
-vinjvp4 g_vp4 pf_vp4 dc 0 ac 1
-vrip4 pf_ip4 n_ip4 0
-vlip4 n_ip4 g_ip4 0
-iinjip4 0 n_ip4 dc 0 ac 1
+ibp4 vdd ibias_p4 100u
+xbias_p4 ibias_p4 vbn_p4 vbp_p4 vbx_p4 vbfp_p4 vbl_p4 vref_p4 vrl_p4 vdd vss bias
+xg_p4 x_p4 o_p4 pf_p4 g_p4 vbn_p4 vbp_p4 vbx_p4 vbl_p4 vdd vss gm1pf
+vrip4 pf_p4 n_p4 0
+vlip4 n_p4 m_p4 0
+vinjp4 g_p4 m_p4 dc 0 ac 1
+iinjp4 0 n_p4 dc 0 ac 0
 
-* p5: positive-feedback loop of a gm3pf, X and output held at their filter levels
-vxp5 x_p5 0 0.2
+* p5: positive-feedback loop of a gm3pf, X at AC ground with its filter current
+cxp5 x_p5 0 1u
+vdp5 d_p5 0 0.3
+vup5 u_p5 0 0.3
+xrp5 u_p5 u_p5 u_p5 u_p5 d_p5 x_p5 rt0_a rt1_a rt2_a rtb0_a rtb1_a rtb2_a vdd vss rbank_s3
 vop5 o_p5 0 0.6
-ibvp5 vdd ibias_vp5 100u
-xbias_vp5 ibias_vp5 vbn_vp5 vbp_vp5 vbx_vp5 vbfp_vp5 vbl_vp5 vref_vp5 vrl_vp5 vdd vss bias
-xg_vp5 x_p5 o_p5 pf_vp5 g_vp5 vbn_vp5 vbp_vp5 vbx_vp5 vrl_vp5 vdd vss gm3pf
-ibip5 vdd ibias_ip5 100u
-xbias_ip5 ibias_ip5 vbn_ip5 vbp_ip5 vbx_ip5 vbfp_ip5 vbl_ip5 vref_ip5 vrl_ip5 vdd vss bias
-xg_ip5 x_p5 o_p5 pf_ip5 g_ip5 vbn_ip5 vbp_ip5 vbx_ip5 vrl_ip5 vdd vss gm3pf
-vinjvp5 g_vp5 pf_vp5 dc 0 ac 1
-vrip5 pf_ip5 n_ip5 0
-vlip5 n_ip5 g_ip5 0
-iinjip5 0 n_ip5 dc 0 ac 1
+ibp5 vdd ibias_p5 100u
+xbias_p5 ibias_p5 vbn_p5 vbp_p5 vbx_p5 vbfp_p5 vbl_p5 vref_p5 vrl_p5 vdd vss bias
+xg_p5 x_p5 o_p5 pf_p5 g_p5 vbn_p5 vbp_p5 vbx_p5 vrl_p5 vdd vss gm3pf
+vrip5 pf_p5 n_p5 0
+vlip5 n_p5 m_p5 0
+vinjp5 g_p5 m_p5 dc 0 ac 1
+iinjp5 0 n_p5 dc 0 ac 0
 
-* p6: positive-feedback loop of a gm1pf, X and output held at their filter levels
-vxp6 x_p6 0 0.2
+* p6: positive-feedback loop of a gm1pf, X at AC ground with its filter current
+cxp6 x_p6 0 1u
+vdp6 d_p6 0 0.3
+vup6 u_p6 0 0.3
+xrp6 u_p6 u_p6 d_p6 x_p6 u_p6 u_p6 rt0_a rt1_a rt2_a rtb0_a rtb1_a rtb2_a vdd vss rbank_s4
 vop6 o_p6 0 0.6
-ibvp6 vdd ibias_vp6 100u
-xbias_vp6 ibias_vp6 vbn_vp6 vbp_vp6 vbx_vp6 vbfp_vp6 vbl_vp6 vref_vp6 vrl_vp6 vdd vss bias
-xg_vp6 x_p6 o_p6 pf_vp6 g_vp6 vbn_vp6 vbp_vp6 vbx_vp6 vbl_vp6 vdd vss gm1pf
-ibip6 vdd ibias_ip6 100u
-xbias_ip6 ibias_ip6 vbn_ip6 vbp_ip6 vbx_ip6 vbfp_ip6 vbl_ip6 vref_ip6 vrl_ip6 vdd vss bias
-xg_ip6 x_p6 o_p6 pf_ip6 g_ip6 vbn_ip6 vbp_ip6 vbx_ip6 vbl_ip6 vdd vss gm1pf
-vinjvp6 g_vp6 pf_vp6 dc 0 ac 1
-vrip6 pf_ip6 n_ip6 0
-vlip6 n_ip6 g_ip6 0
-iinjip6 0 n_ip6 dc 0 ac 1
+ibp6 vdd ibias_p6 100u
+xbias_p6 ibias_p6 vbn_p6 vbp_p6 vbx_p6 vbfp_p6 vbl_p6 vref_p6 vrl_p6 vdd vss bias
+xg_p6 x_p6 o_p6 pf_p6 g_p6 vbn_p6 vbp_p6 vbx_p6 vbl_p6 vdd vss gm1pf
+vrip6 pf_p6 n_p6 0
+vlip6 n_p6 m_p6 0
+vinjp6 g_p6 m_p6 dc 0 ac 1
+iinjp6 0 n_p6 dc 0 ac 0
 
-* p7: positive-feedback loop of a gm3pf, X and output held at their filter levels
-vxp7 x_p7 0 0.2
+* p7: positive-feedback loop of a gm3pf, X at AC ground with its filter current
+cxp7 x_p7 0 1u
+vdp7 d_p7 0 0.3
+vup7 u_p7 0 0.3
+xrp7 u_p7 u_p7 u_p7 u_p7 d_p7 x_p7 rt0_a rt1_a rt2_a rtb0_a rtb1_a rtb2_a vdd vss rbank_s4
 vop7 o_p7 0 0.6
-ibvp7 vdd ibias_vp7 100u
-xbias_vp7 ibias_vp7 vbn_vp7 vbp_vp7 vbx_vp7 vbfp_vp7 vbl_vp7 vref_vp7 vrl_vp7 vdd vss bias
-xg_vp7 x_p7 o_p7 pf_vp7 g_vp7 vbn_vp7 vbp_vp7 vbx_vp7 vrl_vp7 vdd vss gm3pf
-ibip7 vdd ibias_ip7 100u
-xbias_ip7 ibias_ip7 vbn_ip7 vbp_ip7 vbx_ip7 vbfp_ip7 vbl_ip7 vref_ip7 vrl_ip7 vdd vss bias
-xg_ip7 x_p7 o_p7 pf_ip7 g_ip7 vbn_ip7 vbp_ip7 vbx_ip7 vrl_ip7 vdd vss gm3pf
-vinjvp7 g_vp7 pf_vp7 dc 0 ac 1
-vrip7 pf_ip7 n_ip7 0
-vlip7 n_ip7 g_ip7 0
-iinjip7 0 n_ip7 dc 0 ac 1
+ibp7 vdd ibias_p7 100u
+xbias_p7 ibias_p7 vbn_p7 vbp_p7 vbx_p7 vbfp_p7 vbl_p7 vref_p7 vrl_p7 vdd vss bias
+xg_p7 x_p7 o_p7 pf_p7 g_p7 vbn_p7 vbp_p7 vbx_p7 vrl_p7 vdd vss gm3pf
+vrip7 pf_p7 n_p7 0
+vlip7 n_p7 m_p7 0
+vinjp7 g_p7 m_p7 dc 0 ac 1
+iinjp7 0 n_p7 dc 0 ac 0
 
 .control
-* copy each transconductor's X and output levels from filter copy a
+* copy each transconductor's X current and output level from filter copy a
 op
+let level = @n.xs1_a.xgp.xm6.nsg13_lv_nmos[ids] + @n.xs1_a.xgp.xm7.nsg13_lv_nmos[ids] - @n.xs1_a.xgp.xm1.nsg13_lv_nmos[ids] - @n.xs1_a.xgp.xm2.nsg13_lv_nmos[ids]
+alter ixp1 dc = $&level
 let level = v(xp_a)
 alter vxp1 dc = $&level
 let level = v(xs1_a.np)
 alter vop1 dc = $&level
-let level = v(xs2_a.x1p)
-alter vxp2 dc = $&level
+let level = v(o1p_a)
+alter vdp2 dc = $&level
 let level = v(xs2_a.n1p)
 alter vop2 dc = $&level
-let level = v(xs2_a.x3p)
-alter vxp3 dc = $&level
+let level = v(xs2_a.b1p)
+alter vdp3 dc = $&level
 let level = v(xs2_a.n2p)
 alter vop3 dc = $&level
-let level = v(xs3_a.x1p)
-alter vxp4 dc = $&level
+let level = v(o2p_a)
+alter vdp4 dc = $&level
 let level = v(xs3_a.n1p)
 alter vop4 dc = $&level
-let level = v(xs3_a.x3p)
-alter vxp5 dc = $&level
+let level = v(xs3_a.b1p)
+alter vdp5 dc = $&level
 let level = v(xs3_a.n2p)
 alter vop5 dc = $&level
-let level = v(xs4_a.x1p)
-alter vxp6 dc = $&level
+let level = v(o3p_a)
+alter vdp6 dc = $&level
 let level = v(xs4_a.n1p)
 alter vop6 dc = $&level
-let level = v(xs4_a.x3p)
-alter vxp7 dc = $&level
+let level = v(xs4_a.b1p)
+alter vdp7 dc = $&level
 let level = v(xs4_a.n2p)
 alter vop7 dc = $&level
+
+* the halves' own operating point: a level out of range is an error, never a figure
+op
+if v(outp_a) < 0.45 or v(outp_a) > 0.75
+  echo "error: filter copy a has no valid operating point"
+  quit 1
+end
+if v(x_p1) < 0.05 or v(x_p1) > 0.5
+  echo "error: X of loop p1 out of range"
+  quit 1
+end
+if v(x_p2) < 0.05 or v(x_p2) > 0.5
+  echo "error: X of loop p2 out of range"
+  quit 1
+end
+if v(x_p3) < 0.05 or v(x_p3) > 0.5
+  echo "error: X of loop p3 out of range"
+  quit 1
+end
+if v(x_p4) < 0.05 or v(x_p4) > 0.5
+  echo "error: X of loop p4 out of range"
+  quit 1
+end
+if v(x_p5) < 0.05 or v(x_p5) > 0.5
+  echo "error: X of loop p5 out of range"
+  quit 1
+end
+if v(x_p6) < 0.05 or v(x_p6) > 0.5
+  echo "error: X of loop p6 out of range"
+  quit 1
+end
+if v(x_p7) < 0.05 or v(x_p7) > 0.5
+  echo "error: X of loop p7 out of range"
+  quit 1
+end
 
 * run the series-voltage injection
 ac dec 20 1 10g
@@ -277,31 +314,15 @@ let tv_b = -(v(jp_b) + v(jn_b))/(v(cmp_b) + v(cmn_b))
 let tv_c = -(v(jp_c) + v(jn_c))/(v(cmp_c) + v(cmn_c))
 let tv_d = -(v(jp_d) + v(jn_d))/(v(cmp_d) + v(cmn_d))
 let tv_e = -(v(jp_e) - v(jn_e))/(v(sp_e) - v(sn_e))
+let tvpf_p1 = -v(pf_p1)/v(g_p1)
+let tvpf_p2 = -v(pf_p2)/v(g_p2)
+let tvpf_p3 = -v(pf_p3)/v(g_p3)
+let tvpf_p4 = -v(pf_p4)/v(g_p4)
+let tvpf_p5 = -v(pf_p5)/v(g_p5)
+let tvpf_p6 = -v(pf_p6)/v(g_p6)
+let tvpf_p7 = -v(pf_p7)/v(g_p7)
 
-* combine each positive-feedback pair (Middlebrook): T = (Tv Ti - 1)/(Tv + Ti + 2)
-* negate T so that positive feedback reads positive, and take its peak from 1 MHz
-let f = real(frequency)
-foreach k p1 p2 p3 p4 p5 p6 p7
-  let tv = -v(pf_v$k)/v(g_v$k)
-  let ti = -i(vri$k)/i(vli$k)
-  let tpf = -(tv*ti - 1)/(tv + ti + 2)
-  let mg = mag(tpf)
-  let peak = 0
-  let n = length(mg)
-  let i = 0
-  while i < n
-    if f[i] >= 1e6
-      if mg[i] > peak
-        let peak = mg[i]
-      end
-    end
-    let i = i + 1
-  end
-  echo "loop $k"
-  echo "pf_loop_gain = $&peak"
-end
-
-* run the shunt-current injection in the filter copies
+* run the shunt-current injection
 alter @vvpa[acmag] = 0
 alter @vvna[acmag] = 0
 alter @iipa[acmag] = 1
@@ -322,7 +343,45 @@ alter @vvpe[acmag] = 0
 alter @vvne[acmag] = 0
 alter @iipe[acmag] = 0.5
 alter @iine[acmag] = 0.5
+alter @vinjp1[acmag] = 0
+alter @iinjp1[acmag] = 1
+alter @vinjp2[acmag] = 0
+alter @iinjp2[acmag] = 1
+alter @vinjp3[acmag] = 0
+alter @iinjp3[acmag] = 1
+alter @vinjp4[acmag] = 0
+alter @iinjp4[acmag] = 1
+alter @vinjp5[acmag] = 0
+alter @iinjp5[acmag] = 1
+alter @vinjp6[acmag] = 0
+alter @iinjp6[acmag] = 1
+alter @vinjp7[acmag] = 0
+alter @iinjp7[acmag] = 1
 ac dec 20 1 10g
+
+* combine the two injections (Middlebrook): T = (Tv Ti - 1)/(Tv + Ti + 2)
+* negate T so that positive feedback reads positive, and take its peak from 1 MHz
+let f = real(frequency)
+foreach k p1 p2 p3 p4 p5 p6 p7
+  let tv = {$vrun}.tvpf_$k
+  let ti = -i(vri$k)/i(vli$k)
+  let tpf = -(tv*ti - 1)/(tv + ti + 2)
+  let mg = mag(tpf)
+  let peak = 0
+  let n = length(mg)
+  let i = 0
+  while i < n
+    if f[i] >= 1e6
+      if mg[i] > peak
+        let peak = mg[i]
+      end
+    end
+    let i = i + 1
+  end
+  echo "loop $k"
+  echo "pf_loop_gain = $&peak"
+end
+
 
 * keep Ti = -i(out of the driver)/i(into the load) of each loop
 let ti_a = (i(vmpa) + i(vmna))/(i(vvpa) + i(vvna))

@@ -8,16 +8,23 @@ BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
 # filter copies: (suffix, the loop that copy breaks)
 COPIES = [("a", "s1"), ("b", "s2"), ("c", "s3"), ("d", "s4"), ("e", "servo")]
 
-# positive-feedback loops: (label, cell, X node, output node) in copy a
+# positive-feedback loops: (label, cell, instance, X node, output node, feed) in copy a;
+# a feed (bank, resistor, driving node) gives X its DC current through a copy of the
+# section's own resistor bank from the driving node's level; without one, the current
+# is taken from the instance's devices (S1, whose X node also carries the section's
+# sinks and the servo)
 PF_LOOPS = [
-    ("p1", "gm1pf", "xp_a", "xs1_a.np"),
-    ("p2", "gm1pf", "xs2_a.x1p", "xs2_a.n1p"),
-    ("p3", "gm3pf", "xs2_a.x3p", "xs2_a.n2p"),
-    ("p4", "gm1pf", "xs3_a.x1p", "xs3_a.n1p"),
-    ("p5", "gm3pf", "xs3_a.x3p", "xs3_a.n2p"),
-    ("p6", "gm1pf", "xs4_a.x1p", "xs4_a.n1p"),
-    ("p7", "gm3pf", "xs4_a.x3p", "xs4_a.n2p"),
+    ("p1", "gm1pf", "xs1_a.xgp", "xp_a", "xs1_a.np", None),
+    ("p2", "gm1pf", "xs2_a.xhp.xg1", "xs2_a.x1p", "xs2_a.n1p", ("rbank_s2", "r1", "o1p_a")),
+    ("p3", "gm3pf", "xs2_a.xhp.xg3", "xs2_a.x3p", "xs2_a.n2p", ("rbank_s2", "r3", "xs2_a.b1p")),
+    ("p4", "gm1pf", "xs3_a.xhp.xg1", "xs3_a.x1p", "xs3_a.n1p", ("rbank_s3", "r1", "o2p_a")),
+    ("p5", "gm3pf", "xs3_a.xhp.xg3", "xs3_a.x3p", "xs3_a.n2p", ("rbank_s3", "r3", "xs3_a.b1p")),
+    ("p6", "gm1pf", "xs4_a.xhp.xg1", "xs4_a.x1p", "xs4_a.n1p", ("rbank_s4", "r1", "o3p_a")),
+    ("p7", "gm3pf", "xs4_a.xhp.xg3", "xs4_a.x3p", "xs4_a.n2p", ("rbank_s4", "r3", "xs4_a.b1p")),
 ]
+
+# devices at a transconductor's X node: (sinks, common-gate sources)
+X_DEVICES = {"gm1pf": (("xm6", "xm7"), ("xm1", "xm2")), "gm3pf": (("xm6",), ("xm1",))}
 
 BIAS = "ibias vbn vbp vbx vbfp vbl vref vrl"
 CODES = "ct0 ct1 ct2 rt0 rt1 rt2 rtb0 rtb1 rtb2"
@@ -66,27 +73,45 @@ def filter_copy(k, broken):
     return lines
 
 
-def pf_copy(label, cell):
-    """Two copies of one transconductor half, X and output held, for voltage and current injection."""
+def pf_copy(label, cell, feed):
+    """One transconductor half with series-voltage and shunt-current injection between pf and g.
+
+    X is held at AC ground by 1 uF and takes its DC current as in the filter, so its level
+    and the common-gate current are the half's own: through a copy of the section's
+    resistor bank from the driving node's level, or, for S1, as the current that reaches
+    X from outside the cell in the filter, with 10 kohm to the filter's X level so that
+    the operating point is well posed (r_x is near 100 ohm). The output is held at its
+    filter level.
+    """
     extra = "vbl" if cell == "gm1pf" else "vrl"
-    lines = [f"* {label}: positive-feedback loop of a {cell}, X and output held at their filter levels",
-             f"vx{label} x_{label} 0 0.2", f"vo{label} o_{label} 0 0.6"]
-    for mode in ("v", "i"):
-        t = f"{mode}{label}"
-        lines += [f"ib{t} vdd ibias_{t} 100u",
-                  f"xbias_{t} ibias_{t} vbn_{t} vbp_{t} vbx_{t} vbfp_{t} vbl_{t} vref_{t} vrl_{t} vdd vss bias",
-                  f"xg_{t} x_{label} o_{label} pf_{t} g_{t} vbn_{t} vbp_{t} vbx_{t} {extra}_{t} vdd vss {cell}"]
-    lines += [f"vinjv{label} g_v{label} pf_v{label} dc 0 ac 1",
-              f"vri{label} pf_i{label} n_i{label} 0", f"vli{label} n_i{label} g_i{label} 0",
-              f"iinji{label} 0 n_i{label} dc 0 ac 1"]
+    t = label
+    lines = [f"* {label}: positive-feedback loop of a {cell}, X at AC ground with its filter current",
+             f"cx{t} x_{t} 0 1u"]
+    if feed is None:
+        lines += [f"ix{t} 0 x_{t} dc 0", f"rx{t} x_{t} h_{t} 10k", f"vx{t} h_{t} 0 0.2"]
+    else:
+        bank, resistor, _ = feed
+        # the other two resistors of the bank sit idle between equal levels
+        ends = {"r4": ("u", "u"), "r1": ("u", "u"), "r3": ("u", "u")}
+        ends[resistor] = ("d", "x")
+        pins = " ".join(f"{end}_{t}" for r in ("r4", "r1", "r3") for end in ends[r])
+        codes = " ".join(f"{c}_a" for c in ("rt0", "rt1", "rt2", "rtb0", "rtb1", "rtb2"))
+        lines += [f"vd{t} d_{t} 0 0.3", f"vu{t} u_{t} 0 0.3",
+                  f"xr{t} {pins} {codes} vdd vss {bank}"]
+    lines += [f"vo{t} o_{t} 0 0.6",
+              f"ib{t} vdd ibias_{t} 100u",
+              f"xbias_{t} ibias_{t} vbn_{t} vbp_{t} vbx_{t} vbfp_{t} vbl_{t} vref_{t} vrl_{t} vdd vss bias",
+              f"xg_{t} x_{t} o_{t} pf_{t} g_{t} vbn_{t} vbp_{t} vbx_{t} {extra}_{t} vdd vss {cell}",
+              f"vri{t} pf_{t} n_{t} 0", f"vli{t} n_{t} m_{t} 0",
+              f"vinj{t} g_{t} m_{t} dc 0 ac 1", f"iinj{t} 0 n_{t} dc 0 ac 0"]
     return lines
 
 
-PF_PEAK = """* combine each positive-feedback pair (Middlebrook): T = (Tv Ti - 1)/(Tv + Ti + 2)
+PF_PEAK = """* combine the two injections (Middlebrook): T = (Tv Ti - 1)/(Tv + Ti + 2)
 * negate T so that positive feedback reads positive, and take its peak from 1 MHz
 let f = real(frequency)
 foreach k {pf}
-  let tv = -v(pf_v$k)/v(g_v$k)
+  let tv = {{$vrun}}.tvpf_$k
   let ti = -i(vri$k)/i(vli$k)
   let tpf = -(tv*ti - 1)/(tv + ti + 2)
   let mg = mag(tpf)
@@ -107,9 +132,13 @@ end
 """
 
 CONTROL = """.control
-* copy each transconductor's X and output levels from filter copy a
+* copy each transconductor's X current and output level from filter copy a
 op
 {levels}
+
+* the halves' own operating point: a level out of range is an error, never a figure
+op
+{guard}
 
 * run the series-voltage injection
 ac dec 20 1 10g
@@ -118,10 +147,11 @@ set vrun = $curplot
 * keep Tv = -v(driver side)/v(load side) of each loop
 {tv}
 
-{pf_peak}
-* run the shunt-current injection in the filter copies
+* run the shunt-current injection
 {shunt}
 ac dec 20 1 10g
+
+{pf_peak}
 
 * keep Ti = -i(out of the driver)/i(into the load) of each loop
 {ti}
@@ -167,9 +197,19 @@ end
 
 
 PF_CONTROL = """.control
-* copy each transconductor's X and output levels from the filter
+* copy each transconductor's X current and output level from the filter
 op
 {levels}
+
+* the halves' own operating point: a level out of range is an error, never a figure
+op
+{guard}
+
+* run the series-voltage injection, then the shunt-current injection
+ac dec 20 1 10g
+set vrun = $curplot
+{tv}
+{shunt}
 ac dec 20 1 10g
 
 {pf_peak}.endc
@@ -188,11 +228,38 @@ def pf_peak():
 
 
 def pf_levels():
+    """Each half's X feed and output level, from copy a."""
     levels = []
-    for label, _, x, out in PF_LOOPS:
-        levels += [f"let level = v({x})", f"alter vx{label} dc = $&level",
-                   f"let level = v({out})", f"alter vo{label} dc = $&level"]
+    for label, cell, inst, x, out, feed in PF_LOOPS:
+        if feed is None:
+            sinks, sources = X_DEVICES[cell]
+            current = " + ".join(f"@n.{inst}.{d}.nsg13_lv_nmos[ids]" for d in sinks)
+            current += "".join(f" - @n.{inst}.{d}.nsg13_lv_nmos[ids]" for d in sources)
+            levels += [f"let level = {current}", f"alter ix{label} dc = $&level",
+                       f"let level = v({x})", f"alter vx{label} dc = $&level"]
+        else:
+            levels += [f"let level = v({feed[2]})", f"alter vd{label} dc = $&level"]
+        levels += [f"let level = v({out})", f"alter vo{label} dc = $&level"]
     return levels
+
+
+def pf_guard():
+    """Stop with an error when filter copy a or a half leaves its range."""
+    lines = ["if v(outp_a) < 0.45 or v(outp_a) > 0.75",
+             '  echo "error: filter copy a has no valid operating point"', "  quit 1", "end"]
+    for k, *_ in PF_LOOPS:
+        lines += [f"if v(x_{k}) < 0.05 or v(x_{k}) > 0.5",
+                  f'  echo "error: X of loop {k} out of range"', "  quit 1", "end"]
+    return lines
+
+
+def pf_tv():
+    return [f"let tvpf_{k} = -v(pf_{k})/v(g_{k})" for k, *_ in PF_LOOPS]
+
+
+def pf_shunt():
+    return [line for k, *_ in PF_LOOPS
+            for line in (f"alter @vinj{k}[acmag] = 0", f"alter @iinj{k}[acmag] = 1")]
 
 
 def pf_deck():
@@ -202,9 +269,10 @@ def pf_deck():
     lines += ["* supply, input common mode and reset codes"] + HEADER
     lines += filter_copy("a", "none")
     lines.append("")
-    for label, cell, _, _ in PF_LOOPS:
-        lines += pf_copy(label, cell) + [""]
-    lines.append(PF_CONTROL.format(levels="\n".join(pf_levels()), pf_peak=pf_peak()))
+    for label, cell, *_, feed in PF_LOOPS:
+        lines += pf_copy(label, cell, feed) + [""]
+    lines.append(PF_CONTROL.format(levels="\n".join(pf_levels()), guard="\n".join(pf_guard()), tv="\n".join(pf_tv()),
+                                   shunt="\n".join(pf_shunt()), pf_peak=pf_peak()))
     return "\n".join(lines)
 
 
@@ -214,8 +282,8 @@ def main():
              + ["* supply, input common mode and reset codes"] + HEADER)
     for k, broken in COPIES:
         lines += filter_copy(k, broken) + [""]
-    for label, cell, _, _ in PF_LOOPS:
-        lines += pf_copy(label, cell) + [""]
+    for label, cell, *_, feed in PF_LOOPS:
+        lines += pf_copy(label, cell, feed) + [""]
     levels = pf_levels()
     tv, ti, shunt = [], [], []
     for k, broken in COPIES:
@@ -229,8 +297,8 @@ def main():
             amp = 1
         shunt += [f"alter @vvp{k}[acmag] = 0", f"alter @vvn{k}[acmag] = 0",
                   f"alter @iip{k}[acmag] = {amp}", f"alter @iin{k}[acmag] = {amp}"]
-    lines.append(CONTROL.format(levels="\n".join(levels), tv="\n".join(tv), ti="\n".join(ti),
-                                shunt="\n".join(shunt), pf_peak=pf_peak(),
+    lines.append(CONTROL.format(levels="\n".join(levels), guard="\n".join(pf_guard()), tv="\n".join(tv + pf_tv()), ti="\n".join(ti),
+                                shunt="\n".join(shunt + pf_shunt()), pf_peak=pf_peak(),
                                 copies=" ".join(k for k, _ in COPIES)))
     for name, text in (("stability.sp", "\n".join(lines)), ("pfloop.sp", pf_deck())):
         (BENCHES / name).write_text(text)
