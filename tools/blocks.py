@@ -3,16 +3,23 @@
 
     python3 tools/blocks.py BENCH [--corner NAME]
     python3 tools/blocks.py levels
+    python3 tools/blocks.py crossings
 
 Writes build/blocks/CORNER/BENCH/, with a header of the corner's device
-models (the locked corner table, plus the crossing corners below) and every
-cell netlist, runs the deck benches/blocks/BENCH.sp there with ngspice, and
-prints what the bench measures.  levels runs dcchart at the five corners of
-the level plan and writes doc/levels_table.rst.  A failed simulation or an
-unreadable output is an error.
+models (the locked corner table, plus the crossing corners of
+signoff/crossings.toml) and every cell netlist, runs the deck
+benches/blocks/BENCH.sp there with ngspice, and prints what the bench
+measures.  levels runs dcchart at the five corners of the level plan and
+writes doc/levels_table.rst.  crossings runs gm, dcchart and sections, and
+the whole filter's trim through signoff, at ss_cold and each crossing corner,
+and writes doc/crossings.rst with every figure, failures too.  A failed
+simulation or an unreadable output is an error, except in crossings, which
+records it.
 """
 
 import argparse
+import concurrent.futures
+import hashlib
 import re
 import os
 import pathlib
@@ -31,22 +38,25 @@ from reefdelay import sections  # noqa: E402
 LIBS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 PASSIVE = {None: "typ", "wcs": "wcs", "bcs": "bcs"}
 
-
+LOCKED = "signoff/reef_delay.limits.toml"
 # crossings of the specification's ranges that the locked corners leave out
-CROSSINGS = [
-    {"name": "ff_hot_low", "process": "ff", "vdd": 1.08, "temp": 85, "res": "bcs", "cap": "bcs"},
-    {"name": "ss_cold_bcs", "process": "ss", "vdd": 1.08, "temp": -40, "res": "bcs", "cap": "bcs"},
-    {"name": "ff_cold_wcs", "process": "ff", "vdd": 1.32, "temp": -40, "res": "wcs", "cap": "wcs"},
-]
+CROSSINGS = "signoff/crossings.toml"
 
 # corners of the level table
 LEVEL_CORNERS = ["ss_cold", "ss_hot", "tt", "ff_cold", "ff_hot_low"]
 
 
+class BenchError(Exception):
+    """A simulation that failed or printed nothing readable."""
+
+
+def corners_of(config):
+    return {c["name"]: c for c in tomllib.loads((ROOT / config).read_text())["corner"]}
+
+
 def corner_table():
-    text = (ROOT / "signoff" / "reef_delay.limits.toml").read_bytes()
-    corners = {c["name"]: c for c in tomllib.loads(text.decode())["corner"]}
-    corners.update({c["name"]: c for c in CROSSINGS})
+    corners = corners_of(LOCKED)
+    corners.update(corners_of(CROSSINGS))
     return corners
 
 
@@ -65,9 +75,9 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
-def run(bench, corner):
+def run(bench, corner, folder="blocks"):
     deck = ROOT / "benches" / "blocks" / f"{bench}.sp"
-    work = ROOT / "build" / "blocks" / corner / bench
+    work = ROOT / "build" / folder / corner / bench
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
@@ -80,7 +90,7 @@ def run(bench, corner):
                           capture_output=True, text=True)
     (work / "run.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0 or "rror" in proc.stdout + proc.stderr:
-        sys.exit(f"{bench} at {corner}: ngspice failed, see {work / 'run.log'}")
+        raise BenchError(f"{bench} at {corner}: ngspice failed, see {work / 'run.log'}")
     return work, proc.stdout
 
 
@@ -96,8 +106,9 @@ def printed(log):
     return values
 
 
-def dcchart(log):
-    """Levels and a table of every MOS device sorted by Vds - Vdsat (sign by polarity)."""
+def chart_devices(log):
+    """Level lines, then (margin, name, values) of the devices and (overdrive, name, values)
+    of the switches and tuning drivers, smallest first (sign by polarity)."""
     levels = [line for line in log.splitlines() if re.match(r"^\S+ = ", line)]
     devices = {}
     block = []
@@ -115,7 +126,7 @@ def dcchart(log):
                     devices[name][words[0]] = float(value)
     mos = {n: d for n, d in devices.items() if n.startswith("n.") and "vdss" in d}
     if not mos or not levels:
-        sys.exit("dcchart: no levels or device table in the log")
+        raise BenchError("dcchart: no levels or device table in the log")
     rows, switches = [], []
     for name, d in mos.items():
         short = name[2:].rsplit(".", 1)[0]
@@ -127,6 +138,12 @@ def dcchart(log):
             rows.append((abs(d["vds"]) - abs(d["vdss"]), short, d))
     rows.sort()
     switches.sort()
+    return levels, rows, switches
+
+
+def dcchart(log):
+    """Levels and a table of every MOS device sorted by Vds - Vdsat (sign by polarity)."""
+    levels, rows, switches = chart_devices(log)
     out = ["* written by tools/blocks.py dcchart; regenerate with make dcchart CORNER=NAME", "node levels (V):"] + ["  " + line for line in levels]
     out.append("devices, smallest |Vds| - |Vdsat| first (V):")
     out.append(f"  {'device':36s} {'Id uA':>8s} {'Vgs':>7s} {'Vds':>7s} {'Vdsat':>7s} {'margin':>7s}")
@@ -159,17 +176,29 @@ CURRENT_ROWS = [
 ]
 
 
+def chart_values(log):
+    """The levels and currents that the dcchart bench prints, by name."""
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^(\S+) = (\S+)$", line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def current_key(device):
+    """The dcchart name of a CURRENT_ROWS device's drain current."""
+    kind = "pmos" if device.split(".")[-1].startswith(("xp", "xl")) else "nmos"
+    return f"@n.{device}.nsg13_lv_{kind}[ids]"
+
+
 def levels():
     """dcchart at the level corners, written as an RST table."""
     columns = {}
     for corner in LEVEL_CORNERS:
         print(f"levels: dcchart at {corner}", flush=True)
         _, log = run("dcchart", corner)
-        values = {}
-        for line in log.splitlines():
-            match = re.match(r"^(\S+) = (\S+)$", line.strip())
-            if match:
-                values[match.group(1)] = float(match.group(2))
+        values = chart_values(log)
         chart = dcchart(log)
         # devices that carry current; an off bank switch has no Vds to keep
         margin = min(float(line.split()[-1]) for line in chart.splitlines()[1:]
@@ -197,8 +226,7 @@ def levels():
     out += [head, "", "Branch currents (uA)", "--------------------", "", head,
             f"{'Branch':34s} " + " ".join(f"{c:{width}s}" for c in LEVEL_CORNERS), head]
     for label, device in CURRENT_ROWS:
-        kind = "pmos" if device.split(".")[-1].startswith(("xp", "xl")) else "nmos"
-        out.append(row(label, f"@n.{device}.nsg13_lv_{kind}[ids]", 1, scale=1e6))
+        out.append(row(label, current_key(device), 1, scale=1e6))
     out.append(row("supply current (mA)", "-i(vdd)", 2, scale=1e3))
     out += [head, "", "Smallest Vds - Vdsat of the conducting section devices at rest (V)", "-" * 67, "", head,
             f"{'':34s} " + " ".join(f"{c:{width}s}" for c in LEVEL_CORNERS), head,
@@ -208,12 +236,294 @@ def levels():
     print(f"wrote {path.relative_to(ROOT)}")
 
 
+# the whole filter's configuration, for the trim at a locked corner
+CONFIG = "signoff/reef_delay.toml"
+
+# the headroom rules of the level plan at ss_cold and at each crossing (V)
+MIN_MARGIN = 0.05
+MIN_OVERDRIVE = 0.15
+# an off switch's gate sits at its off rail, so its Vgs (sign by polarity) is reversed or a few
+# tens of mV where a bank's node floats; an on switch's gate is at the other rail, 0.57 V or more
+ON_VGS = 0.3
+# a device that carries less than this (uA) has no Vds to keep
+CONDUCTING_UA = 1.0
+
+# the trim bench's figures, in the order of its table
+TRIM_FIGURES = ["ctune_code", "rtune_code", "fc_mhz", "fc_error_pct", "fc_untrimmed_error_pct",
+                "gd_ripple_pct", "gain_db"]
+
+
+def sources():
+    """The files that the crossing runs read, relative to the root."""
+    paths = sorted((ROOT / "cells").glob("*.spice")) + sorted((ROOT / "reefdelay").glob("*.py"))
+    paths += [ROOT / "benches" / "blocks" / f"{b}.sp" for b in ("gm", "dcchart", "sections")]
+    paths += [ROOT / "benches" / "trim.py", ROOT / CONFIG, ROOT / CROSSINGS]
+    return [str(path.relative_to(ROOT)) for path in paths]
+
+
+def state():
+    """The commit, the read files that differ from it, and a digest of those files."""
+    files = sources()
+    digest = hashlib.sha256(b"".join((ROOT / f).read_bytes() for f in files)).hexdigest()[:12]
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.strip() or "unknown"
+    changed = subprocess.run(["git", "status", "--porcelain", "--", *files], cwd=ROOT,
+                             capture_output=True, text=True).stdout.split("\n")
+    return commit, [line[3:] for line in changed if line], digest
+
+
+def crossing_corners():
+    """ss_cold, the locked slow, cold, low-supply corner, then those of CROSSINGS."""
+    return ["ss_cold"] + list(corners_of(CROSSINGS))
+
+
+def chart_figures(work, log, misses):
+    """Levels, currents and headroom of one dcchart run; rule misses go to misses."""
+    values = chart_values(log)
+    _, rows, switches = chart_devices(log)
+    (work / "chart.txt").write_text(dcchart(log) + "\n")
+    figures = {f"{label} (V)": values[node] for label, node in LEVEL_ROWS}
+    figures.update({f"{label} (uA)": abs(values[current_key(device)]) * 1e6 for label, device in CURRENT_ROWS})
+    figures["supply current (mA)"] = abs(values["-i(vdd)"]) * 1e3
+    conducting = [(m, n) for m, n, d in rows if abs(d["ids"]) * 1e6 > CONDUCTING_UA]
+    section = [(m, n) for m, n in conducting if re.match(r"^xdut\.xs[1-4]\.", n)]
+    on = [(o, n) for o, n, d in switches if d["vgs"] > ON_VGS]
+    for label, group in (("section devices", section), ("all devices", conducting)):
+        figures[f"smallest margin, {label} (V)"] = group[0][0]
+        figures[f"its device, {label}"] = group[0][1]
+        figures[f"{label} under {MIN_MARGIN * 1000:.0f} mV"] = sum(m < MIN_MARGIN for m, _ in group)
+    figures["on switches and drivers"] = len(on)
+    figures["smallest on overdrive (V)"] = on[0][0]
+    figures["its switch"] = on[0][1]
+    figures[f"on switches under {MIN_OVERDRIVE * 1000:.0f} mV"] = sum(o < MIN_OVERDRIVE for o, _ in on)
+    misses += [f"device {n}: {round(m * 1000)} mV of Vds - Vdsat at rest" for m, n in conducting if m < MIN_MARGIN]
+    misses += [f"on switch {n}: {round(o * 1000)} mV of overdrive" for o, n in on if o < MIN_OVERDRIVE]
+    return figures
+
+
+def section_figures(work, log, misses):
+    """Each section's fit against its design f0 and Q, and the filter's gains."""
+    figures = printed(log)
+    for name, fit in sections.fit_all(np.loadtxt(work / "sections.txt")).items():
+        figures[f"{name}_f0_mhz"] = fit["f0_mhz"]
+        figures[f"{name}_f0_error_pct"] = (fit["f0_mhz"] / fit["f0_design_mhz"] - 1) * 100
+        if "q" in fit:
+            figures[f"{name}_q"] = fit["q"]
+            figures[f"{name}_q_error_pct"] = (fit["q"] / fit["q_design"] - 1) * 100
+        figures[f"{name}_gain_db"] = fit["gain_db"]
+        figures[f"{name}_excess_deg"] = fit["excess_deg"]
+    errors = [figures[f"s{k}_f0_error_pct"] for k in range(1, 5)]
+    figures["f0_error_spread_pct"] = max(errors) - min(errors)
+    return figures
+
+
+def gm_figures(work, log, misses):
+    """Everything the gm bench prints."""
+    figures = printed(log)
+    if not figures:
+        raise BenchError("gm printed nothing")
+    return figures
+
+
+def op_fallbacks(folder):
+    """How many of a run's ngspice logs found the operating point only by ngspice's transient
+    fallback, after gmin and source stepping failed: (count, logs)."""
+    logs = [log for log in folder.glob("*.log") if log.name != "command.log"]
+    return sum("Transient op started" in log.read_text() for log in logs), len(logs)
+
+
+def trim_rows():
+    """The locked rows that judge trim figures: figure -> (row, min, max)."""
+    rows = tomllib.loads((ROOT / LOCKED).read_text())["spec"]
+    return {r["figure"].split(".", 1)[1]: (r["name"], r.get("min"), r.get("max"))
+            for r in rows if r["figure"].startswith("trim.") and ("min" in r or "max" in r)}
+
+
+def run_trim(corner):
+    """The trim bench through signoff sim, one ngspice at a time: (figures, run record)."""
+    config = CONFIG if corner in corners_of(LOCKED) else CROSSINGS
+    out = f"build/crossings/{corner}/trim"
+    command = ["signoff", "sim", config, "trim", "--corner", corner, "-j", "1", "--out", out]
+    record = {"command": " ".join(command), "folder": out, "netlist": "not stated by signoff"}
+    # signoff exits 1 where a figure misses a row, so the run is judged by its figures
+    proc = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    said = proc.stdout + proc.stderr
+    match = re.search(r"Not a sign-off\. ([^;]+);", said)
+    if match:
+        record["netlist"] = match.group(1)
+    folder = ROOT / out / "spec" / "trim" / corner
+    record["fallbacks"] = op_fallbacks(folder)
+    log = folder / "command.log"
+    text = log.read_text() if log.exists() else said
+    figures = printed(text)
+    missing = [f for f in TRIM_FIGURES if f not in figures]
+    if missing:
+        lines = [line for line in text.splitlines() if line.strip()]
+        reason = lines[-1] if lines else f"signoff exited {proc.returncode} and said nothing"
+        raise BenchError(f"{reason} (no {', '.join(missing)})".replace(f"{ROOT}/", ""), record)
+    return figures, record
+
+
+def run_block(bench, corner, reader):
+    """One block bench at one corner in build/crossings: (figures, misses, run record)."""
+    record = {"command": f"ngspice -b {bench}.sp (deck benches/blocks/{bench}.sp, header of tools/blocks.py)",
+              "folder": f"build/crossings/{corner}/{bench}",
+              "netlist": "schematic: cells/*.spice"}
+    misses = []
+    try:
+        work, log = run(bench, corner, "crossings")
+        record["fallbacks"] = op_fallbacks(work)
+        figures = reader(work, log, misses)
+    except (BenchError, sections.MeasureError, OSError, ValueError, KeyError, IndexError) as error:
+        reason = f"{type(error).__name__}: {error}"
+        record["fallbacks"] = op_fallbacks(ROOT / record["folder"])
+        log = ROOT / record["folder"] / "run.log"
+        said = [line for line in log.read_text().splitlines() if line.startswith("Error:")] if log.exists() else []
+        if said:
+            reason += f" ({said[0]})"
+        raise BenchError(reason.replace(f"{ROOT}/", ""), record) from error
+    return figures, misses, record
+
+
+def rst_table(head, rows):
+    widths = [max(len(row[i]) for row in [head] + rows) for i in range(len(head))]
+    rule = " ".join("=" * w for w in widths)
+    def line(row):
+        return " ".join(f"{cell:{w}s}" for cell, w in zip(row, widths)).rstrip()
+    return [rule, line(head), rule] + [line(row) for row in rows] + [rule, ""]
+
+
+def cell(value):
+    if isinstance(value, str):
+        return value
+    if isinstance(value, int):
+        return str(value)
+    return f"{value:.4g}"
+
+
+def crossings():
+    """Every block bench and the trim at ss_cold and each crossing, into doc/crossings.rst."""
+    corners = crossing_corners()
+    table = corner_table()
+    blocks = [("gm", gm_figures), ("dcchart", chart_figures), ("sections", section_figures)]
+    results = {}
+    commit, changed, digest = state()
+
+    def trims():
+        for corner in corners:
+            print(f"crossings: trim at {corner}\n", end="", flush=True)
+            try:
+                figures, record = run_trim(corner)
+                results["trim", corner] = (figures, [], record, None)
+            except BenchError as error:
+                results["trim", corner] = (None, [], error.args[1], error.args[0])
+
+    # the trim's ngspice runs beside the block benches': two at most at a time
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        pending = pool.submit(trims)
+        for corner in corners:
+            for bench, reader in blocks:
+                print(f"crossings: {bench} at {corner}\n", end="", flush=True)
+                try:
+                    figures, misses, record = run_block(bench, corner, reader)
+                    results[bench, corner] = (figures, misses, record, None)
+                except BenchError as error:
+                    results[bench, corner] = (None, [], error.args[1], error.args[0])
+        pending.result()
+    moved = state()[2] != digest
+
+    rules = trim_rows()
+    for corner in corners:
+        figures, misses, _, _ = results["trim", corner]
+        for name, (row, low, high) in rules.items():
+            value = (figures or {}).get(name)
+            if value is not None and (low is not None and value < low or high is not None and value > high):
+                misses.append(f"row {row}: {name} = {value:.4g}, outside {low} to {high}")
+
+    out = ["..", "   Generated by tools/blocks.py crossings (make crossings); do not edit by hand.", "",
+           "Crossing corners", "================", "",
+           "This file is written by ``make crossings`` (``python3 tools/blocks.py crossings``), which",
+           "runs outside CI. At ss_cold and at each crossing of the specification's ranges that the",
+           "locked corners leave out, it runs each block bench (gm, dcchart and sections, on the",
+           "schematic netlists ``cells/*.spice``, one ngspice thread each) and the whole filter's trim",
+           f"through ``signoff sim``. The crossing corners are in ``{CROSSINGS}``, which signoff reads",
+           f"as a configuration of its own; ss_cold is the locked corner of ``{LOCKED}``.",
+           "A run that failed is written as failed, with its reason.", "",
+           f"Netlists and benches: commit {commit}"
+           + (f", with uncommitted changes to {', '.join(changed)}" if changed else "")
+           + f" (digest {digest} of the files that the runs read).", ""]
+    if moved:
+        out += ["**The netlists or benches changed while these runs went on, so the figures below",
+                "mix two states: run make crossings again.**", ""]
+    out += rst_table(["Corner", "Process", "vdd (V)", "Temp (C)", "Passives", "From"],
+                     [[c, table[c]["process"], cell(table[c]["vdd"]), cell(table[c]["temp"]),
+                       f"{table[c].get('res', 'typ')} res, {table[c].get('cap', 'typ')} cap",
+                       LOCKED if c in corners_of(LOCKED) else CROSSINGS] for c in corners])
+    out += ["Rules: every conducting device keeps 50 mV of Vds - Vdsat and every on switch 150 mV of",
+            "overdrive (level plan). The dcchart bench holds the circuit at rest, so a device at a",
+            "moving node needs its swing on top of the 50 mV; that is not checked here. The trim",
+            "figures are judged against the locked rows that name them. A run whose operating point",
+            "came only from ngspice's transient fallback, after gmin and source stepping failed, is",
+            "marked so: such a point can be a wrong or metastable one.", ""]
+    titles = {
+        "trim": ("Whole filter trim", "the trim rule, then the response at the chosen codes (benches/trim.py)"),
+        "gm": ("Transconductors (gm)", "r_x and node resistances of gm1pf and gm3pf (benches/blocks/gm.sp)"),
+        "dcchart": ("DC levels and headroom (dcchart)",
+                    "levels, branch currents and headroom at rest, codes 011 and 100 (benches/blocks/dcchart.sp)"),
+        "sections": ("Sections (sections)",
+                     "each section's fitted f0, Q and gain in the whole filter, codes 011 and 100 "
+                     "(benches/blocks/sections.sp)"),
+    }
+    for bench in ["trim"] + [b for b, _ in blocks]:
+        title, about = titles[bench]
+        out += [title, "-" * len(title), "", f"{about[0].upper()}{about[1:]}.", ""]
+        names = []
+        for corner in corners:
+            for name in results[bench, corner][0] or {}:
+                if name not in names:
+                    names.append(name)
+        rows = []
+        for name in names:
+            row = [name]
+            for corner in corners:
+                figures = results[bench, corner][0]
+                row.append("failed" if figures is None else cell(figures[name]) if name in figures else "missing")
+            rows.append(row)
+        if not rows:
+            rows = [["(no figure)"] + ["failed"] * len(corners)]
+        out += rst_table(["Figure"] + corners, rows)
+        out += ["Runs:", ""]
+        for corner in corners:
+            _, _, record, reason = results[bench, corner]
+            status = f"**failed**: {reason}" if reason else "ran"
+            if record.get("fallbacks", (0, 0))[0]:
+                status += (", operating point only by ngspice's transient fallback in "
+                           "{} of {} simulations".format(*record["fallbacks"]))
+            out.append(f"- {corner}: {status}; ``{record['command']}`` in ``{record['folder']}``, "
+                       f"{record['netlist']}")
+        misses = [f"- {corner}: {miss}" for corner in corners for miss in results[bench, corner][1]]
+        if misses:
+            out += ["", "Misses:", ""] + misses
+        out.append("")
+    path = ROOT / "doc" / "crossings.rst"
+    path.write_text("\n".join(out))
+    print(f"wrote {path.relative_to(ROOT)}")
+    if moved:
+        print("crossings: the netlists or benches changed during the runs; run again")
+    failed = [f"{bench} at {corner}" for (bench, corner), result in results.items() if result[3]]
+    if failed:
+        print(f"crossings: failed runs: {', '.join(failed)}")
+
+
 def main():
     if sys.argv[1:] == ["levels"]:
         levels()
         return
+    if sys.argv[1:] == ["crossings"]:
+        crossings()
+        return
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("bench", choices=["gm", "sections", "dcchart"])
+    ap.add_argument("bench", choices=["gm", "sections", "dcchart", "b2", "hd3sec"])
     ap.add_argument("--corner", default="tt")
     args = ap.parse_args()
     work, log = run(args.bench, args.corner)
@@ -233,4 +543,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except BenchError as error:
+        sys.exit(error.args[0])
