@@ -7,7 +7,7 @@ export PDK ?= ihp-sg13g2
 CONFIG := signoff/reef_delay.toml
 CORNER ?= tt
 
-.PHONY: venv sim test check signoff banks decks blocks gm sections dcchart levels clean
+.PHONY: venv sim test check signoff banks decks blocks gm sections dcchart levels crossings clean
 
 # virtual environment with the measurement package's dependencies
 $(PYTHON): requirements.txt
@@ -27,10 +27,10 @@ test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # the test command: unit tests, then the whole sign-off run
-check: test
+check: test layout
 	signoff run $(CONFIG)
 
-signoff: $(PYTHON)
+signoff: $(PYTHON) layout
 	signoff run $(CONFIG)
 
 # regenerate the tuning banks
@@ -44,12 +44,23 @@ decks:
 # block benches (design aids, no rows): make gm CORNER=ss_cold
 blocks: gm sections dcchart
 
-gm sections dcchart: $(PYTHON)
+gm sections dcchart b2 hd3sec: $(PYTHON)
 	$(PYTHON) tools/blocks.py $@ --corner $(CORNER)
 
 # level table at the five corners of the level plan, into doc/levels_table.rst
 levels: $(PYTHON)
 	$(PYTHON) tools/blocks.py levels
 
+# block benches and the trim at ss_cold and the crossings of signoff/crossings.toml,
+# into doc/crossings.rst (outside CI)
+crossings: $(PYTHON)
+	$(PYTHON) tools/blocks.py crossings
+
 clean:
 	rm -rf build
+
+# sec4 drawn from the kit's PCells into build/gds/sec4.gds, with its picture in doc/
+.PHONY: layout
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=build/gds/sec4.gds -rd png=doc/sec4_layout.png -r tools/sec4_layout.py

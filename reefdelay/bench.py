@@ -19,7 +19,8 @@ from . import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# hierarchical cells, included by the benches (the leaf cells come from signoff)
+# hierarchical cells, included by the benches (the leaf cells come from signoff, and so
+# does a drawn section's extracted netlist)
 COMPOSITE = ["bqhalf", "sec1", "sec2", "sec3", "sec4", "reef_delay"]
 
 # trim rule (architecture, Tuning): reset codes and target
@@ -92,7 +93,9 @@ def testbench(env, ctune, rtune, source):
 def simulate(env, name, title, body, control):
     """Write name.sp in the run folder, run ngspice, return its output."""
     lines = [f"* {title}", f".include {env.header}", f".include {env.netlist}"]
-    lines += [f".include {ROOT / 'cells' / (cell + '.spice')}" for cell in COMPOSITE]
+    # a drawn section comes extracted in signoff's netlist, and its schematic stays out
+    given = set(re.findall(r"^\.subckt\s+(\S+)", env.netlist.read_text(), flags=re.M | re.I))
+    lines += [f".include {ROOT / 'cells' / (cell + '.spice')}" for cell in COMPOSITE if cell not in given]
     lines += [body, ".control", "set num_threads=1", control, ".endc", ".end", ""]
     deck = env.folder / f"{name}.sp"
     deck.write_text("\n".join(lines))

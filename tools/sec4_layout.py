@@ -1,0 +1,438 @@
+"""sec4 layout from the kit's PCells.
+
+make layout runs: klayout -zz -rd out=build/gds/sec4.gds [-rd png=doc/sec4_layout.png] -r tools/sec4_layout.py
+with KLAYOUT_PATH pointing at the kit's klayout folder.
+
+Floorplan: rows of devices stacked bottom to top, each row mirrored about the centre line x = 0 with the
+halves swapped, so that every p-half shape has an n-half twin at -x. Devices bring their terminals to
+Metal2 bars over themselves, a Metal3 stub per net rises to the row's own Metal4 channel, and a net used
+in several rows climbs between its channels on a Metal5 spine in a bundle at the centre line. Rows are
+ordered so that the devices of nodes 1 and 2, X1 and X3 sit in few, adjacent rows, and within a row they sit
+nearest the centre line. Every wire is one straight rectangle.
+"""
+import re
+
+import pya
+
+NM = 1000                                   # database units per um
+ly = pya.Layout()
+ly.dbu = 0.001
+ly.technology_name = 'sg13g2'
+top = ly.create_cell('sec4')
+LAY = {'GatPoly': (5, 0), 'Cont': (6, 0), 'Metal1': (8, 0), 'Metal2': (10, 0), 'Via1': (19, 0), 'Via2': (29, 0),
+       'Metal3': (30, 0), 'Via3': (49, 0), 'Metal4': (50, 0), 'Via4': (66, 0), 'Metal5': (67, 0),
+       'NWell': (31, 0), 'pSD': (14, 0), 'TopMetal1': (126, 0), 'Activ': (1, 0), 'Metal4.pin': (50, 2)}
+L = {k: ly.layer(*v) for k, v in LAY.items()}
+CUR = [top]                                 # the cell that shapes go into: a row's own while it is placed
+
+
+def box(layer, x1, y1, x2, y2):
+    CUR[0].shapes(L[layer]).insert(pya.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def um(v):
+    return int(round(v * NM))
+
+
+def pcell(name, x, y, **params):
+    """Place one kit PCell with its origin at (x, y) and return its cell."""
+    cell = ly.create_cell(name, 'SG13_dev', {k: str(v) for k, v in params.items()})
+    CUR[0].insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x, y)))
+    return cell
+
+
+def shapes_of(cell, layer):
+    return sorted((s.bbox() for s in cell.shapes(L[layer]).each()), key=lambda b: (b.left, b.bottom))
+
+
+def via(layer, x, y):
+    box(layer, x - 95, y - 95, x + 95, y + 95)
+
+
+# ---------------------------------------------------------------- rows of devices
+STUB = 700          # pitch of the Metal3 stubs in a device's slot
+GAP = 500           # space between slots
+BAR = 150           # half height of a Metal2 bar
+TRACK = 800         # pitch of the Metal4 tracks in a channel
+SPINE = 1000        # pitch of the Metal5 spines at the centre line
+
+
+class Row:
+    """Devices side by side in a cell of their own, active bottoms at y0, their nets rising as Metal3 stubs
+    to the channel above; slots on the right half mirror their stubs."""
+
+    def __init__(self, y0, kind):
+        self.y0, self.kind = y0, kind
+        self.cell = ly.create_cell(f'row{len(ROWCELLS)}')
+        ROWCELLS.append(self.cell)
+        CUR[0] = self.cell
+        self.x = STUB + GAP if kind in 'np' else 0      # the first slot carries the row's tap stub
+        self.top = y0
+        self.stubs = []                 # (net, x, ylow) in the row's own coordinates
+        self.flip = False
+
+    def slot(self, width, nets, bars):
+        """Reserve a slot for a device of this width whose Metal2 bars (net -> list of y) need stubs."""
+        order = [n for n in nets if n in bars]
+        w = max(width, STUB * len(order))
+        x0 = self.x
+        for i, n in enumerate(order):
+            xs = x0 + w - STUB // 2 - i * STUB if self.flip else x0 + STUB // 2 + i * STUB
+            for y in bars[n]:
+                box('Metal2', x0, y - BAR, x0 + w, y + BAR)
+                via('Via2', xs, y)
+            self.stubs.append((n, xs, min(bars[n]) - BAR))
+        self.x = x0 + w + GAP
+        return x0
+
+    def mos(self, model, w, l, ng, d, g, s):
+        """One MOS PCell: Metal2 bars for source (low), drain (high) and gate (below the poly strap)."""
+        x0 = self.x
+        cell = pcell(model, x0, self.y0, w=f'{w}u', l=f'{l}u', ng=ng)
+        act = max(shapes_of(cell, 'Activ'), key=lambda b: b.area())
+        ws = act.height()
+        strips = sorted({(b.left + b.right) // 2 for b in shapes_of(cell, 'Metal1') if b.height() >= ws})
+        gates = sorted({(b.left, b.right) for b in shapes_of(cell, 'GatPoly')})
+        y0 = self.y0
+        ys, yd, yg = y0 + 200, y0 + ws - 200, y0 - 330
+        for i, xc in enumerate(strips):
+            y = ys if i % 2 == 0 else yd
+            box('Metal1', x0 + xc - 105, y - 145, x0 + xc + 105, y + 145)
+            via('Via1', x0 + xc, y)
+        # poly strap under the fingers with a contact on each
+        gl = min(a for a, b in gates)
+        gr = max(b for a, b in gates)
+        cx = [(a + b) // 2 for a, b in gates]
+        box('GatPoly', x0 + min(gl, cx[0] - 150), y0 - 510, x0 + max(gr, cx[-1] + 150), y0 - 180)
+        for c in cx:
+            box('Cont', x0 + c - 80, y0 - 410, x0 + c + 80, y0 - 250)
+        m1l, m1r = x0 + min(cx) - 180, x0 + max(cx) + 180
+        box('Metal1', m1l, y0 - 460, m1r, y0 - 200)
+        via('Via1', (m1l + m1r) // 2, yg)
+        bars = {}
+        for n, y in ((g, yg), (s, ys), (d, yd)):
+            bars.setdefault(n, []).append(y)
+        self.slot(act.width(), [g, s, d], bars)
+        self.top = max(self.top, y0 + ws + 300)
+
+    def res(self, w, l, a, b):
+        """One rppd bar, straight: Metal2 bars on its bottom (a) and top (b) contacts."""
+        x0 = self.x
+        wn, ln = um(w), um(l)
+        pcell('rppd', x0 + 200, self.y0, w=f'{w}u', l=f'{l}u', b=0)
+        for y in (self.y0 - 280, self.y0 + ln + 280):
+            via('Via1', x0 + 200 + wn // 2, y)
+        bars = {}
+        for n, y in ((a, self.y0 - 280), (b, self.y0 + ln + 280)):
+            bars.setdefault(n, []).append(y)
+        self.slot(wn + 400, [a, b], bars)
+        self.top = max(self.top, self.y0 + ln + 700)
+
+    def cap(self, w, t, b):
+        """One square cmim: a Metal5 tab and stack under its lower left corner for the bottom plate (b),
+        a TopMetal1 strap down to a stack for the top plate (t); both rise as Metal3 stubs under the plate."""
+        x0, y0, wn = self.x, self.y0, um(w)
+        plate = shapes_of(pcell('cmim', x0 + 1400, y0, w=f'{w}u', l=f'{w}u'), 'TopMetal1')[0]
+        box('Metal5', x0, y0 - 1700, x0 + 1400, y0 - 600)
+        xb, xt = x0 + 400, x0 + 1400 + wn // 2
+        pcell('via_stack', xb, y0 - 1250, b_layer='Metal3', t_layer='Metal5')
+        pcell('via_stack', xt, y0 - 3100, b_layer='Metal3', t_layer='TopMetal1')
+        box('TopMetal1', xt - 820, y0 - 3100, xt + 820, y0 + (plate.top if plate.width() < 1640 else wn // 2))
+        self.stubs += [(b, xb, y0 - 1550), (t, xt, y0 - 3400)]
+        self.x = x0 + wn + 2000 + GAP
+        self.top = max(self.top, y0 + wn + 900)
+
+    def space(self):
+        """An empty slot: the spine bundle's way through a row of capacitors."""
+        self.x += BUNDLE[0] + GAP
+
+    def taps(self, net):
+        """Substrate or well tap along the row, under the gate straps, with a stub at each end."""
+        self.x += STUB + GAP
+        x1, x2 = 0, self.x - GAP
+        ytap = self.y0 - 1900
+        if self.kind == 'p':
+            pcell('ntap1', x1, ytap, w=f'{x2 / NM}u', l='1u')
+            box('NWell', x1 - 400, ytap - 400, x2 + 400, self.top + 100)
+            box('pSD', x1 + STUB + GAP - 180, self.y0 - 300, x2 - STUB - GAP + 180, self.top)
+            yb = ytap + 500
+        else:
+            pcell('ptap1', x1, ytap, w=f'{x2 / NM}u', l='0.5u')
+            yb = ytap + 250
+        for x in range(x1 + 600, x2 - 400, 2000):
+            via('Via1', x, yb)
+        box('Metal2', x1, yb - BAR, x2, yb + BAR)
+        for xs in (x1 + STUB // 2, x2 - STUB // 2):
+            via('Via2', xs, yb)
+            self.stubs.append((net, xs, yb - BAR))
+
+
+ROWCELLS = []
+TRACKS = {}         # net -> [(y, lo, hi)] of its Metal4 tracks, in the top cell
+
+
+def pack(items, space):
+    """Left-edge packing of (key, lo, hi, height): each item takes the first height free tracks."""
+    ends, where = [], {}
+    for key, lo, hi, h in sorted(items, key=lambda t: t[1]):
+        k = 0
+        while any(k + j < len(ends) and ends[k + j] + space > lo for j in range(h)):
+            k += 1
+        ends += [-10 ** 9] * (k + h - len(ends))
+        for j in range(h):
+            ends[k + j] = hi
+        where[key] = k
+    return where, len(ends)
+
+
+def channel(r, dx, spines):
+    """Metal4 tracks above a finished row, one per net, packed with each p net just under its n twin;
+    returns the channel's top."""
+    CUR[0] = top
+    spans = {}
+    for n, x, yl in r.stubs:
+        lo, hi = spans.get(n, (x + dx, x + dx))
+        spans[n] = (min(lo, x + dx, spines.get(n, lo)), max(hi, x + dx, spines.get(n, hi)))
+    spans = {n: (lo - 150, max(hi, lo + 850) + 150) for n, (lo, hi) in spans.items()}
+    items, seen = [], set()
+    for n, (lo, hi) in spans.items():
+        t = twin(n)
+        if n in seen:
+            continue
+        if t in spans:
+            seen.add(t)
+            lo2, hi2 = spans[t]
+            items.append(((n, t) if n < t else (t, n), min(lo, lo2), max(hi, hi2), 2))
+        else:
+            items.append(((n,), lo, hi, 1))
+    where, count = pack(items, 300)
+    ych = r.top + 700
+    level = {}
+    for key, k in where.items():
+        for j, n in enumerate(sorted(key, key=lambda m: m[-1] != 'p')):
+            level[n] = k + j
+    for n, (lo, hi) in spans.items():
+        yt = ych + 300 + level[n] * TRACK
+        box('Metal4', lo, yt - 150, hi, yt + 150)
+        TRACKS.setdefault(n, []).append((yt, lo, hi))
+    for n, x, yl in r.stubs:
+        yt = ych + 300 + level[n] * TRACK
+        box('Metal3', x + dx - 150, yl, x + dx + 150, yt + 150)
+        via('Via3', x + dx, yt)
+    return ych + count * TRACK + 300
+
+
+def twin(n):
+    """The other half's name of a per-half net, or None."""
+    return HALVES.get(n)
+
+
+HALVES = {}
+
+
+def spines_and_ports(spines, ports, ytop):
+    """The Metal5 spines that join a net's channels, and the port labels on a track (a port that no
+    device uses gets a Metal4 piece of its own above the cell)."""
+    for n, x in spines.items():
+        ys = [y for y, lo, hi in TRACKS[n]]
+        box('Metal5', x - 150, min(ys) - 150, x + 150, max(ys) + 150)
+        for y in ys:
+            via('Via4', x, y)
+    for k, n in enumerate(n for n in ports if n not in TRACKS):
+        TRACKS[n] = [(ytop + 300, -k * 2000 - 1000, -k * 2000)]
+        box('Metal4', -k * 2000 - 1000, ytop + 150, -k * 2000, ytop + 450)
+    for n in ports:
+        y, lo, hi = TRACKS[n][0]
+        x = spines.get(n, lo + 300)
+        box('Metal4.pin', x - 150, y - 150, x + 150, y + 150)
+        top.shapes(L['Metal4.pin']).insert(pya.Text(n, pya.Trans(x, y)))
+
+
+# ---------------------------------------------------------------- the section
+def fmt(dev, h):
+    """A device template with its nets in half h ({h} -> p or n)."""
+    return tuple(v.format(h=h) if isinstance(v, str) and len(v) > 1 or v == '{h}' else v for v in dev)
+
+
+def mirror(left):
+    """The right half of a row: the left half's slots in reverse order with the halves swapped."""
+    return [({'p': 'n', 'n': 'p'}.get(h), d) for h, d in reversed(left)]
+
+
+def pair(model, w, l, ng, d, g, s):
+    """The two halves' copies of one device, for a row's left half: one finger group of each half; the
+    mirror adds the rest, so the row reads A B ... B A with the halves interdigitated."""
+    ws = round(w / ng, 2)                           # finger widths on the 10 nm grid
+    a, b = (ng + 1) // 2, ng // 2
+    out = [('p', (model, round(ws * a, 3), l, a, d, g, s))]
+    if b:
+        out.append(('n', (model, round(ws * b, 3), l, b, d, g, s)))
+    return out
+
+
+def branch(w, l, a, b):
+    """One switched resistor of each half in four series pieces, left half A0 B2 B3 A1 and so B1 A3 A2 B0 on
+    the right: common centroid at the centre line and mirrored."""
+    lp = round(l / 4, 2)
+    node = [a, b + '{h}1', b + '{h}2', b + '{h}3', b]
+    piece = [('r', w, lp, node[i], node[i + 1]) for i in range(4)]
+    return [('p', piece[0]), ('n', piece[2]), ('n', piece[3]), ('p', piece[1])]
+
+
+def base(w, l, a, b):
+    """The main bar of a resistor of each half as two parallel bars of half the width, A B B A at the centre:
+    common centroid with no more contact heads in series."""
+    return [(h, ('r', w / 2, l, a.format(h=h), b.format(h=h))) for h in 'pnnp']
+
+
+def bank(name, a, b, segs):
+    """The three switched segments of one rbank resistor of both halves."""
+    return [d for i, (w, l) in enumerate(segs) for d in branch(w, l, a, f'{name}s{i}{{h}}')]
+
+
+def capbank(name):
+    """The units of a capacitor bank as cells/NAME.spice has them: (side, bottom net) and switch widths."""
+    text = open(f'cells/{name}.spice').read()
+    caps = [(float(s), 'vss' if p == 'vss' else f'q{name[-1]}{p[1]}{{h}}')
+            for p, s in re.findall(r'^xc\d \S+ (\S+) cap_cmim w=([\d.]+)u', text, re.M)]
+    switches = [float(s) for s in re.findall(r'^xs\d \S+ \S+ \S+ \S+ sg13_lv_nmos w=([\d.]+)u', text, re.M)]
+    return caps, switches
+
+
+def rbank(name):
+    """Each resistor of a resistor bank as cells/NAME.spice has it: bars (w, l), main bar first, and the
+    switch widths."""
+    text = open(f'cells/{name}.spice').read()
+    return {r: ([(float(w), float(l)) for w, l in re.findall(rf'^x{r}\d \S+ \S+ \S+ rppd w=([\d.]+)u l=([\d.]+)u', text, re.M)],
+                [float(w) for w in re.findall(rf'^xs{r}\d \S+ \S+ \S+ \S+ sg13_lv_nmos w=([\d.]+)u', text, re.M)])
+            for r in ('r4', 'r1', 'r3')}
+
+
+RB = rbank('rbank_s4')
+C1, SW1 = capbank('capbank_s4c1')
+C2, SW2 = capbank('capbank_s4c2')
+DUMMY = [(None, ('r', 0.5, 12.0, 'vss', 'vss'))]    # shorted dummy bar at a resistor row's ends
+BUNDLE = [0]        # width of the spine bundle, which a row of capacitors leaves free
+
+# each row: (kind, left half, centre); the right half is the left half mirrored
+ROWS = [
+    # the X3 and node-2 sinks of Gm3 on one bias line, away from node 1
+    ('n', pair('n', 190, 1, 27, 's7{h}', 'vbx', 'vss') + pair('n', 238, 1, 34, 'x3{h}', 'vbx', 'vss'), []),
+    # Gm1's X sink and its flat share, under R1 which feeds X1
+    ('n', pair('n', 280, 1, 40, 'x1{h}', 'vbx', 'vss') + pair('n', 70, 0.5, 7, 'x1{h}', 'vbl', 'vss'), []),
+    # R1 from the input into X1 and R3 from B1 into X3, between the sinks and the common-gate devices
+    ('r', DUMMY + bank('r1', 'in{h}', 'x1{h}', RB['r1'][0][1:])
+     + bank('r3', 'b1{h}', 'x3{h}', RB['r3'][0][1:]),
+     base(*RB['r1'][0][0], 'in{h}', 'x1{h}') + base(*RB['r3'][0][0], 'b1{h}', 'x3{h}')),
+    # the common-gate devices, replica and gate diodes of Gm1 and Gm3, and the R1 and R3 switches
+    ('n', [d for i, (w1, w3) in enumerate(zip(RB['r1'][1], RB['r3'][1]))
+           for d in pair('n', w1, 0.13, 1, f'r1s{i}{{h}}', f'rtb{i}', 'x1{h}')
+           + pair('n', w3, 0.13, 1, f'r3s{i}{{h}}', f'rtb{i}', 'x3{h}')]
+     + pair('n', 1.2, 0.13, 1, 'g1{h}', 'g1{h}', 'vss') + pair('n', 1.2, 0.13, 1, 'g3{h}', 'g3{h}', 'vss')
+     + pair('n', 3.5, 0.13, 1, 'd2{h}', 'g1{h}', 'x1{h}') + pair('n', 28, 0.13, 7, 'd1{h}', 'g3{h}', 'x3{h}')
+     + pair('n', 28, 0.13, 7, 'n1{h}', 'g1{h}', 'x1{h}'), []),
+    # PMOS over the common-gate row: Gm3's fold mirror into node 2, the replica and gate-node sources, the
+    # node-1 loads; the cmfb's PMOS and the load mirror diode at the centre
+    ('p', pair('p', 2, 0.13, 1, 'd2{h}', 'd2{h}', 'vdd') + pair('p', 2, 0.13, 1, 'g1{h}', 'd2{h}', 'vdd')
+     + pair('p', 10, 1, 2, 'g1{h}', 'vbp', 'vdd') + pair('p', 10, 1, 2, 'g3{h}', 'vbp', 'vdd')
+     + pair('p', 5, 0.26, 1, 'g3{h}', 'd1{h}', 'vdd') + pair('p', 40, 0.26, 8, 'd1{h}', 'd1{h}', 'vdd')
+     + pair('p', 40, 0.26, 8, 'n2{h}', 'd1{h}', 'vdd')
+     + pair('p', 48, 0.5, 6, 'n1{h}', 'ctl', 'vdd') + pair('p', 80, 0.5, 8, 'n1{h}', 'dl', 'vdd'),
+     [(None, d) for d in [('p', 14, 0.5, 2, 'dl', 'dl', 'vdd'),                # node-1 load mirror diode
+                          ('p', 20, 1, 2, 'dt', 'dt', 'vdd'),                  # cmfb tail mirror diode
+                          ('p', 20, 1, 2, 'tail', 'dt', 'vdd'),                # cmfb tail
+                          ('p', 20, 0.5, 2, 'da', 'cm', 'tail'),               # cmfb pair, split A B B A
+                          ('p', 20, 0.5, 2, 'e', 'vref', 'tail'),
+                          ('p', 20, 0.5, 2, 'e', 'vref', 'tail'),
+                          ('p', 20, 0.5, 2, 'da', 'cm', 'tail'),
+                          ('p', 8, 0.5, 1, 'ctl', 'ctl', 'vdd')]]),            # cmfb output diode
+    # R4 from node 1 to the output, and the cmfb's sensing pair from the outputs
+    ('r', DUMMY + bank('r4', 'n1{h}', 'out{h}', RB['r4'][0][1:])
+     + branch(0.5, 40, 'cm{h}', 'cm'), base(*RB['r4'][0][0], 'n1{h}', 'out{h}')),
+    # B1 and B2 with their sinks, the node-2 cascode, the R4 and capacitor switches; the cmfb's NMOS and the
+    # node-1 load bias at the centre
+    ('n', [d for k, sw in ((1, SW1), (2, SW2)) for i, w in enumerate(sw)
+           for d in pair('n', w, 0.13, 1, f'q{k}{i}{{h}}', f'ct{i}', 'vss')]
+     + [d for i, w in enumerate(RB['r4'][1]) for d in pair('n', w, 0.13, 1, f'r4s{i}{{h}}', f'rtb{i}', 'out{h}')]
+     + pair('n', 335, 0.5, 34, 'out{h}', 'vbl', 'vss') + pair('n', 100, 0.5, 10, 'b1{h}', 'vbl', 'vss')
+     + pair('n', 45, 1, 6, 'n2{h}', 'vrl', 's7{h}') + pair('n', 150, 0.5, 15, 'vdd', 'n2{h}', 'out{h}')
+     + pair('n', 40, 0.5, 8, 'vdd', 'n1{h}', 'b1{h}'),
+     [(None, d) for d in [('n', 8, 1, 2, 'dl', 'vbn', 'vss'),                  # node-1 load bias, constant-gm
+                          ('n', 2, 1, 1, 'dt', 'ibias', 'vss'),                # cmfb tail bias input
+                          ('n', 5, 0.5, 1, 'da', 'da', 'vss'),                 # cmfb mirror diode
+                          ('n', 5, 0.5, 1, 'e', 'da', 'vss'),                  # cmfb mirror output
+                          ('n', 17.5, 0.5, 2, 'ctl', 'e', 'vss')]]),           # cmfb output current
+    # C1 at node 1 and C2 at node 2, each half's units mirrored; C2's halves swap sides, so each half's
+    # capacitors share the array's centre
+    ('c', [('p', ('c', s, 'n1{h}', q)) for s, q in C1], [(None, ('s',))]),
+    ('c', [('n', ('c', s, 'n2{h}', q)) for s, q in C2], [(None, ('s',))]),
+    # the cmfb's dominant-pole capacitor, four 55 um squares (one 110 um square is over MIM.g's 5625 um2)
+    ('c', [(None, ('c', 55, 'e', 'vss'))], [(None, ('s',))]),
+    ('c', [(None, ('c', 55, 'e', 'vss'))], [(None, ('s',))]),
+]
+PORTS = ['inp', 'inn', 'outp', 'outn', 'cmp', 'cmn', 'ct0', 'ct1', 'ct2', 'rt0', 'rt1', 'rt2', 'rtb0', 'rtb1',
+         'rtb2', 'ibias', 'vbn', 'vbp', 'vbx', 'vbl', 'vref', 'vrl', 'vdd', 'vss']
+
+
+def build(rows, ports):
+    """Place the rows bottom to top, each centred on x = 0 with its channel, then the spines and labels."""
+    placed = []
+    for kind, left, centre in rows:
+        slots = [(h, fmt(d, h or '')) for h, d in left] + [(h, d) for h, d in centre] \
+            + [(h, fmt(d, h or '')) for h, d in mirror(left)]
+        placed.append((kind, slots, len(left) + len(centre)))
+    for kind, left, centre in rows:
+        for h, d in left:
+            for v in d:
+                if isinstance(v, str) and '{h}' in v:
+                    HALVES[v.format(h='p')], HALVES[v.format(h='n')] = v.format(h='n'), v.format(h='p')
+    nets = [{n for h, d in s for n in d[1:] if isinstance(n, str)} | {'vdd' if k == 'p' else 'vss'}
+            for k, s, _ in placed]
+    multi = {n for s in nets for n in s if sum(n in t for t in nets) > 1}
+    shared = sorted(n for n in multi if twin(n) is None)
+    halves = sorted(n for n in multi if twin(n) and n.endswith('p'))
+    # shared nets at the centre line, each p net's spine mirrored by its twin's
+    spines = {n: (i + 1) // 2 * SPINE * (1 if i % 2 else -1) for i, n in enumerate(shared)}
+    s0 = (len(shared) + 1) // 2 + 1
+    for k, n in enumerate(halves):
+        spines[n], spines[twin(n)] = -(s0 + k) * SPINE, (s0 + k) * SPINE
+    BUNDLE[0] = 2 * (s0 + len(halves)) * SPINE
+    y = 0
+    for kind, slots, nright in placed:
+        r = Row(y + (4600 if kind == 'c' else 2600), kind)
+        for j, (h, d) in enumerate(slots):
+            r.flip = j >= nright
+            {'r': lambda: r.res(*d[1:]), 'c': lambda: r.cap(*d[1:]), 's': lambda: r.space(*d[1:])}.get(
+                d[0], lambda: r.mos({'n': 'nmos', 'p': 'pmos'}[d[0]], *d[1:]))()
+        if kind != 'c':
+            r.taps('vdd' if kind == 'p' else 'vss')
+        dx = -(r.x // 10) * 5
+        top.insert(pya.CellInstArray(r.cell.cell_index(), pya.Trans(dx, 0)))
+        y = channel(r, dx, spines)
+    spines_and_ports({n: x for n, x in spines.items() if len(TRACKS.get(n, [])) > 1}, ports, y)
+
+
+build(ROWS, PORTS)
+top.flatten(True)
+ly.write(out)
+
+
+def picture(path):
+    """A small PNG of the drawn cell, with a tEXt chunk naming the run that made it."""
+    import os
+    import struct
+    import zlib
+    view = pya.LayoutView()
+    view.load_layout(out)
+    view.load_layer_props(os.environ['KLAYOUT_PATH'] + '/tech/sg13g2.lyp')
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(path, 500, 700)
+    data = open(path, 'rb').read()
+    text = b'Comment\0sec4 layout, drawn by tools/sec4_layout.py in make layout'
+    chunk = struct.pack('>I', len(text)) + b'tEXt' + text + struct.pack('>I', zlib.crc32(b'tEXt' + text))
+    open(path, 'wb').write(data[:33] + chunk + data[33:])
+
+
+if 'png' in globals():
+    picture(png)
