@@ -6,9 +6,12 @@ with KLAYOUT_PATH pointing at the kit's klayout folder.
 Floorplan: rows of devices stacked bottom to top, each row mirrored about the centre line x = 0 with the
 halves swapped, so that every p-half shape has an n-half twin at -x. Devices bring their terminals to
 Metal2 bars over themselves, a Metal3 stub per net rises to the row's own Metal4 channel, and a net used
-in several rows climbs between its channels on a Metal5 spine in a bundle at the centre line. Rows are
-ordered so that the devices of nodes 1 and 2, X1 and X3 sit in few, adjacent rows, and within a row they sit
-nearest the centre line. Every wire is one straight rectangle.
+in several rows climbs between its channels on a Metal5 spine near the centre line. The rows of node 1
+(C1, the common gate and B1, the PMOS loads, R4) and node 2 (the PMOS, R4, B2 and the cascode, C2) sit
+together with the nodes' devices nearest the centre line; resistors and capacitors turn their node ends to
+the channel; the nodes' tracks lie lowest in each channel with free tracks beside them and their spines
+next to vss at the centre line. The X sinks below and the cmfb above sit far out. Every wire is one
+straight rectangle.
 """
 import re
 
@@ -55,6 +58,8 @@ GAP = 500           # space between slots
 BAR = 150           # half height of a Metal2 bar
 TRACK = 800         # pitch of the Metal4 tracks in a channel
 SPINE = 1000        # pitch of the Metal5 spines at the centre line
+NODE_PITCH = 2000   # wider pitch of the nodes' spines next to it
+NODES = ('n1', 'n2', 'b1', 'out')    # the high-impedance nodes: spaced tracks and spines
 
 
 class Row:
@@ -116,35 +121,37 @@ class Row:
         self.top = max(self.top, y0 + ws + 300)
 
     def res(self, w, l, a, b):
-        """One rppd bar, straight: Metal2 bars on its bottom (a) and top (b) contacts."""
+        """One rppd bar, straight: Metal2 bars on its top (a), next to the channel, and bottom (b) contacts."""
         x0 = self.x
         wn, ln = um(w), um(l)
         pcell('rppd', x0 + 200, self.y0, w=f'{w}u', l=f'{l}u', b=0)
         for y in (self.y0 - 280, self.y0 + ln + 280):
             via('Via1', x0 + 200 + wn // 2, y)
         bars = {}
-        for n, y in ((a, self.y0 - 280), (b, self.y0 + ln + 280)):
+        for n, y in ((b, self.y0 - 280), (a, self.y0 + ln + 280)):
             bars.setdefault(n, []).append(y)
         self.slot(wn + 400, [a, b], bars)
         self.top = max(self.top, self.y0 + ln + 700)
 
     def cap(self, w, t, b):
         """One square cmim: a Metal5 tab and stack under its lower left corner for the bottom plate (b),
-        a TopMetal1 strap down to a stack for the top plate (t); both rise as Metal3 stubs under the plate."""
+        a TopMetal1 strap up to a stack over the plate for the top plate (t), next to the channel; both rise as
+        Metal3 stubs."""
         x0, y0, wn = self.x, self.y0, um(w)
         plate = shapes_of(pcell('cmim', x0 + 1400, y0, w=f'{w}u', l=f'{w}u'), 'TopMetal1')[0]
         box('Metal5', x0, y0 - 1700, x0 + 1400, y0 - 600)
         xb, xt = x0 + 400, x0 + 1400 + wn // 2
         pcell('via_stack', xb, y0 - 1250, b_layer='Metal3', t_layer='Metal5')
-        pcell('via_stack', xt, y0 - 3100, b_layer='Metal3', t_layer='TopMetal1')
-        box('TopMetal1', xt - 820, y0 - 3100, xt + 820, y0 + (plate.top if plate.width() < 1640 else wn // 2))
-        self.stubs += [(b, xb, y0 - 1550), (t, xt, y0 - 3400)]
+        yt = y0 + wn + 3100
+        pcell('via_stack', xt, yt, b_layer='Metal3', t_layer='TopMetal1')
+        box('TopMetal1', xt - 820, y0 + (plate.bottom if plate.width() < 1640 else wn // 2), xt + 820, yt)
+        self.stubs += [(b, xb, y0 - 1550), (t, xt, yt - 300)]
         self.x = x0 + wn + 2000 + GAP
-        self.top = max(self.top, y0 + wn + 900)
+        self.top = max(self.top, yt + 900)
 
-    def space(self):
-        """An empty slot: the spine bundle's way through a row of capacitors."""
-        self.x += BUNDLE[0] + GAP
+    def space(self, width):
+        """An empty slot: the way through a row of capacitors for the spines that pass it."""
+        self.x += width + GAP
 
     def taps(self, net):
         """Substrate or well tap along the row, under the gate straps, with a stub at each end."""
@@ -186,7 +193,8 @@ def pack(items, space):
 
 
 def channel(r, dx, spines):
-    """Metal4 tracks above a finished row, one per net, packed with each p net just under its n twin;
+    """Metal4 tracks above a finished row, one per net, packed with each p net just under its n twin (a
+    node's two apart, with a free track between and above);
     returns the channel's top."""
     CUR[0] = top
     spans = {}
@@ -202,15 +210,19 @@ def channel(r, dx, spines):
         if t in spans:
             seen.add(t)
             lo2, hi2 = spans[t]
-            items.append(((n, t) if n < t else (t, n), min(lo, lo2), max(hi, hi2), 2))
+            items.append(((n, t) if n < t else (t, n), min(lo, lo2), max(hi, hi2), 4 if n[:-1] in NODES else 2))
         else:
             items.append(((n,), lo, hi, 1))
-    where, count = pack(items, 300)
+    # the nodes' tracks lowest, nearest their devices
+    where, count = pack([t for t in items if t[3] == 4], 300)
+    rest, more = pack([t for t in items if t[3] != 4], 300)
+    where.update({key: k + count for key, k in rest.items()})
+    count += more
     ych = r.top + 700
     level = {}
     for key, k in where.items():
         for j, n in enumerate(sorted(key, key=lambda m: m[-1] != 'p')):
-            level[n] = k + j
+            level[n] = k + (2 * j + 1 if n[:-1] in NODES else j)    # a node's tracks with a free track above each
     for n, (lo, hi) in spans.items():
         yt = ych + 300 + level[n] * TRACK
         box('Metal4', lo, yt - 150, hi, yt + 150)
@@ -312,61 +324,62 @@ RB = rbank('rbank_s4')
 C1, SW1 = capbank('capbank_s4c1')
 C2, SW2 = capbank('capbank_s4c2')
 DUMMY = [(None, ('r', 0.5, 12.0, 'vss', 'vss'))]    # shorted dummy bar at a resistor row's ends
-BUNDLE = [0]        # width of the spine bundle, which a row of capacitors leaves free
 
-# each row: (kind, left half, centre); the right half is the left half mirrored
+# each row: (kind, left half, centre); the right half is the left half mirrored. The nodes' rows sit
+# together (node 1: B1, C1, PMOS, R4; node 2: PMOS, R4, B2, C2) with their devices nearest the centre line;
+# the X sinks below and the cmfb above are far out, on low-impedance or static nets.
 ROWS = [
-    # the X3 and node-2 sinks of Gm3 on one bias line, away from node 1
+    # the X3 and node-2 sinks of Gm3 on one bias line
     ('n', pair('n', 190, 1, 27, 's7{h}', 'vbx', 'vss') + pair('n', 238, 1, 34, 'x3{h}', 'vbx', 'vss'), []),
     # Gm1's X sink and its flat share, under R1 which feeds X1
     ('n', pair('n', 280, 1, 40, 'x1{h}', 'vbx', 'vss') + pair('n', 70, 0.5, 7, 'x1{h}', 'vbl', 'vss'), []),
-    # R1 from the input into X1 and R3 from B1 into X3, between the sinks and the common-gate devices
-    ('r', DUMMY + bank('r1', 'in{h}', 'x1{h}', RB['r1'][0][1:])
-     + bank('r3', 'b1{h}', 'x3{h}', RB['r3'][0][1:]),
+    # R1 from the input into X1 and R3 from B1 into X3 with their switches, under the common-gate row
+    ('r', DUMMY + [d for i, (w1, w3) in enumerate(zip(RB['r1'][1], RB['r3'][1]))
+                   for d in pair('n', w1, 0.13, 1, f'r1s{i}{{h}}', f'rtb{i}', 'x1{h}')
+                   + pair('n', w3, 0.13, 1, f'r3s{i}{{h}}', f'rtb{i}', 'x3{h}')]
+     + bank('r1', 'in{h}', 'x1{h}', RB['r1'][0][1:]) + bank('r3', 'b1{h}', 'x3{h}', RB['r3'][0][1:]),
      base(*RB['r1'][0][0], 'in{h}', 'x1{h}') + base(*RB['r3'][0][0], 'b1{h}', 'x3{h}')),
-    # the common-gate devices, replica and gate diodes of Gm1 and Gm3, and the R1 and R3 switches
-    ('n', [d for i, (w1, w3) in enumerate(zip(RB['r1'][1], RB['r3'][1]))
-           for d in pair('n', w1, 0.13, 1, f'r1s{i}{{h}}', f'rtb{i}', 'x1{h}')
-           + pair('n', w3, 0.13, 1, f'r3s{i}{{h}}', f'rtb{i}', 'x3{h}')]
+    # C1 at node 1, each half's units mirrored, just under node 1's devices
+    ('c', [('p', ('c', s, 'n1{h}', q)) for s, q in C1], [(None, ('s',))]),
+    # the common-gate devices and B1: node 1's drain and B1's gate nearest the centre line, then B1's sink;
+    # outside them Gm3's common gate, the replica, the gate diodes and C1's switches
+    ('n', [d for i, w in enumerate(SW1) for d in pair('n', w, 0.13, 1, f'q1{i}{{h}}', f'ct{i}', 'vss')]
      + pair('n', 1.2, 0.13, 1, 'g1{h}', 'g1{h}', 'vss') + pair('n', 1.2, 0.13, 1, 'g3{h}', 'g3{h}', 'vss')
      + pair('n', 3.5, 0.13, 1, 'd2{h}', 'g1{h}', 'x1{h}') + pair('n', 28, 0.13, 7, 'd1{h}', 'g3{h}', 'x3{h}')
+     + pair('n', 100, 0.5, 10, 'b1{h}', 'vbl', 'vss') + pair('n', 40, 0.5, 8, 'vdd', 'n1{h}', 'b1{h}')
      + pair('n', 28, 0.13, 7, 'n1{h}', 'g1{h}', 'x1{h}'), []),
-    # PMOS over the common-gate row: Gm3's fold mirror into node 2, the replica and gate-node sources, the
-    # node-1 loads; the cmfb's PMOS and the load mirror diode at the centre
+    # PMOS: the node-1 loads nearest the centre line, then Gm3's fold output into node 2, the fold diode,
+    # the replica and gate-node sources; the load mirror diode and the cmfb output diode at the centre
     ('p', pair('p', 2, 0.13, 1, 'd2{h}', 'd2{h}', 'vdd') + pair('p', 2, 0.13, 1, 'g1{h}', 'd2{h}', 'vdd')
      + pair('p', 10, 1, 2, 'g1{h}', 'vbp', 'vdd') + pair('p', 10, 1, 2, 'g3{h}', 'vbp', 'vdd')
      + pair('p', 5, 0.26, 1, 'g3{h}', 'd1{h}', 'vdd') + pair('p', 40, 0.26, 8, 'd1{h}', 'd1{h}', 'vdd')
      + pair('p', 40, 0.26, 8, 'n2{h}', 'd1{h}', 'vdd')
      + pair('p', 48, 0.5, 6, 'n1{h}', 'ctl', 'vdd') + pair('p', 80, 0.5, 8, 'n1{h}', 'dl', 'vdd'),
-     [(None, d) for d in [('p', 14, 0.5, 2, 'dl', 'dl', 'vdd'),                # node-1 load mirror diode
-                          ('p', 20, 1, 2, 'dt', 'dt', 'vdd'),                  # cmfb tail mirror diode
-                          ('p', 20, 1, 2, 'tail', 'dt', 'vdd'),                # cmfb tail
-                          ('p', 20, 0.5, 2, 'da', 'cm', 'tail'),               # cmfb pair, split A B B A
-                          ('p', 20, 0.5, 2, 'e', 'vref', 'tail'),
-                          ('p', 20, 0.5, 2, 'e', 'vref', 'tail'),
-                          ('p', 20, 0.5, 2, 'da', 'cm', 'tail'),
-                          ('p', 8, 0.5, 1, 'ctl', 'ctl', 'vdd')]]),            # cmfb output diode
-    # R4 from node 1 to the output, and the cmfb's sensing pair from the outputs
-    ('r', DUMMY + bank('r4', 'n1{h}', 'out{h}', RB['r4'][0][1:])
-     + branch(0.5, 40, 'cm{h}', 'cm'), base(*RB['r4'][0][0], 'n1{h}', 'out{h}')),
-    # B1 and B2 with their sinks, the node-2 cascode, the R4 and capacitor switches; the cmfb's NMOS and the
-    # node-1 load bias at the centre
-    ('n', [d for k, sw in ((1, SW1), (2, SW2)) for i, w in enumerate(sw)
-           for d in pair('n', w, 0.13, 1, f'q{k}{i}{{h}}', f'ct{i}', 'vss')]
+     [(None, ('p', 14, 0.5, 2, 'dl', 'dl', 'vdd')),                          # node-1 load mirror diode
+      (None, ('p', 8, 0.5, 1, 'ctl', 'ctl', 'vdd'))]),                       # cmfb output diode
+    # R4 from node 1 to the output with its switches, and the cmfb's sensing pair from the outputs
+    ('r', DUMMY + branch(0.5, 40, 'cm{h}', 'cm')
      + [d for i, w in enumerate(RB['r4'][1]) for d in pair('n', w, 0.13, 1, f'r4s{i}{{h}}', f'rtb{i}', 'out{h}')]
-     + pair('n', 335, 0.5, 34, 'out{h}', 'vbl', 'vss') + pair('n', 100, 0.5, 10, 'b1{h}', 'vbl', 'vss')
-     + pair('n', 45, 1, 6, 'n2{h}', 'vrl', 's7{h}') + pair('n', 150, 0.5, 15, 'vdd', 'n2{h}', 'out{h}')
-     + pair('n', 40, 0.5, 8, 'vdd', 'n1{h}', 'b1{h}'),
-     [(None, d) for d in [('n', 8, 1, 2, 'dl', 'vbn', 'vss'),                  # node-1 load bias, constant-gm
-                          ('n', 2, 1, 1, 'dt', 'ibias', 'vss'),                # cmfb tail bias input
-                          ('n', 5, 0.5, 1, 'da', 'da', 'vss'),                 # cmfb mirror diode
-                          ('n', 5, 0.5, 1, 'e', 'da', 'vss'),                  # cmfb mirror output
-                          ('n', 17.5, 0.5, 2, 'ctl', 'e', 'vss')]]),           # cmfb output current
-    # C1 at node 1 and C2 at node 2, each half's units mirrored; C2's halves swap sides, so each half's
-    # capacitors share the array's centre
-    ('c', [('p', ('c', s, 'n1{h}', q)) for s, q in C1], [(None, ('s',))]),
+     + bank('r4', 'n1{h}', 'out{h}', RB['r4'][0][1:]), base(*RB['r4'][0][0], 'n1{h}', 'out{h}')),
+    # B2 and its sink, the node-2 cascode, C2's switches; node 2's devices nearest the centre line
+    ('n', [d for i, w in enumerate(SW2) for d in pair('n', w, 0.13, 1, f'q2{i}{{h}}', f'ct{i}', 'vss')]
+     + pair('n', 335, 0.5, 34, 'out{h}', 'vbl', 'vss') + pair('n', 45, 1, 6, 'n2{h}', 'vrl', 's7{h}')
+     + pair('n', 150, 0.5, 15, 'vdd', 'n2{h}', 'out{h}'),
+     [(None, ('n', 8, 1, 2, 'dl', 'vbn', 'vss'))]),                          # node-1 load bias, constant-gm
+    # C2 at node 2; C2's halves swap sides, so each half's capacitors share the array's centre
     ('c', [('n', ('c', s, 'n2{h}', q)) for s, q in C2], [(None, ('s',))]),
-    # the cmfb's dominant-pole capacitor, four 55 um squares (one 110 um square is over MIM.g's 5625 um2)
+    # the cmfb, far from the nodes: its NMOS, its PMOS (pair split A B B A) and its dominant-pole capacitor,
+    # four 55 um squares (one 110 um square is over MIM.g's 5625 um2)
+    ('n', [], [(None, d) for d in [('n', 2, 1, 1, 'dt', 'ibias', 'vss'),              # tail bias input
+                                   ('n', 5, 0.5, 1, 'da', 'da', 'vss'),               # mirror diode
+                                   ('n', 5, 0.5, 1, 'e', 'da', 'vss'),                # mirror output
+                                   ('n', 17.5, 0.5, 2, 'ctl', 'e', 'vss')]]),         # output current
+    ('p', [], [(None, d) for d in [('p', 20, 1, 2, 'dt', 'dt', 'vdd'),                # tail mirror diode
+                                   ('p', 20, 1, 2, 'tail', 'dt', 'vdd'),              # tail
+                                   ('p', 20, 0.5, 2, 'da', 'cm', 'tail'),
+                                   ('p', 20, 0.5, 2, 'e', 'vref', 'tail'),
+                                   ('p', 20, 0.5, 2, 'e', 'vref', 'tail'),
+                                   ('p', 20, 0.5, 2, 'da', 'cm', 'tail')]]),
     ('c', [(None, ('c', 55, 'e', 'vss'))], [(None, ('s',))]),
     ('c', [(None, ('c', 55, 'e', 'vss'))], [(None, ('s',))]),
 ]
@@ -391,18 +404,36 @@ def build(rows, ports):
     multi = {n for s in nets for n in s if sum(n in t for t in nets) > 1}
     shared = sorted(n for n in multi if twin(n) is None)
     halves = sorted(n for n in multi if twin(n) and n.endswith('p'))
-    # shared nets at the centre line, each p net's spine mirrored by its twin's
-    spines = {n: (i + 1) // 2 * SPINE * (1 if i % 2 else -1) for i, n in enumerate(shared)}
-    s0 = (len(shared) + 1) // 2 + 1
-    for k, n in enumerate(halves):
-        spines[n], spines[twin(n)] = -(s0 + k) * SPINE, (s0 + k) * SPINE
-    BUNDLE[0] = 2 * (s0 + len(halves)) * SPINE
+    # vss at the centre line between the halves, the nodes' spines next to it at a wide pitch, then the nets
+    # that pass through a row of capacitors (so that its gap stays narrow), then the rest; each p net's spine
+    # mirrored by its twin's, and the shared nets in pairs on either side
+    rows_of = {n: [i for i, t in enumerate(nets) if n in t] for n in multi}
+    caps = [i for i, (kind, _, _) in enumerate(placed) if kind == 'c']
+    passes = {n for n, rs in rows_of.items() if any(rs[0] < i <= rs[-1] for i in caps)}
+    nodes = [n for n in halves if n[:-1] in NODES]
+    others = [n for n in halves + shared if n not in nodes and n != 'vss']
+    spines, x = {'vss': 0}, 0
+    for group, pitch in ((nodes, NODE_PITCH), ([n for n in others if n in passes], SPINE),
+                         ([n for n in others if n not in passes], SPINE)):
+        single = []
+        for n in group:
+            if twin(n) or single:
+                x += pitch
+                spines[n], spines[twin(n) or single.pop()] = -x, x
+            else:
+                single.append(n)
+        for n in single:
+            x += pitch
+            spines[n] = x
     y = 0
-    for kind, slots, nright in placed:
-        r = Row(y + (4600 if kind == 'c' else 2600), kind)
+    for i, (kind, slots, nright) in enumerate(placed):
+        r = Row(y + 2600, kind)
+        # a row of capacitors leaves room for the spines that pass through it
+        passing = [abs(x) for n, x in spines.items() if rows_of[n][0] < i <= rows_of[n][-1]]
+        gap = 2 * (max(passing) + SPINE) if passing else 0
         for j, (h, d) in enumerate(slots):
             r.flip = j >= nright
-            {'r': lambda: r.res(*d[1:]), 'c': lambda: r.cap(*d[1:]), 's': lambda: r.space(*d[1:])}.get(
+            {'r': lambda: r.res(*d[1:]), 'c': lambda: r.cap(*d[1:]), 's': lambda: r.space(gap)}.get(
                 d[0], lambda: r.mos({'n': 'nmos', 'p': 'pmos'}[d[0]], *d[1:]))()
         if kind != 'c':
             r.taps('vdd' if kind == 'p' else 'vss')
