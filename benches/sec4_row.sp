@@ -27,7 +27,7 @@ vr0 rtune0 0 0
 xbias ibias vbn vbp vbx vbfp vbl vref vrl vdd vss bias
 xtune ctune0 ctune1 ctune2 rtune0 rtune1 rtune2 ct0 ct1 ct2 rt0 rt1 rt2 rtb0 rtb1 rtb2 vdd vss tunedrv
 xdut inp inn o4p o4n o4p o4n ct0 ct1 ct2 rt0 rt1 rt2 rtb0 rtb1 rtb2 ibias vbn vbp vbx vbl vref vrl vdd vss sec4
-xob o4n o4p outp outn ibias vref vdd vss outbuf
+xob o4n o4p outp outn obcm obcm ibias vref vdd vss outbuf
 clp outp 0 1p
 cln outn 0 1p
 rlp outp 0 10k

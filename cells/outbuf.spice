@@ -1,5 +1,7 @@
 * outbuf: level-shifting output stage with common-mode loop
-.subckt outbuf inp inn outp outn ibias vref vdd vss
+* cms is the halved pins' average and cmr the amplifier's sensing input: the level above
+* ties them, so that a bench can break the common-mode loop between them
+.subckt outbuf inp inn outp outn cms cmr ibias vref vdd vss
 * level shift: a source above each pin pushes about 1 mA through 300 ohm into the
 * S4 output, which S4's follower drives, so each pin sits 0.3 V above that output
 xrp outp inp vss rppd w=8u l=8.9u
@@ -30,13 +32,12 @@ xrs3 outn hn vss rppd w=0.5u l=96u
 xrs4 hn vss vss rppd w=0.5u l=96u
 * the halves average in the amplifier's own sensing pair; vref on the sensing side
 * and the halved pins on the reference side give the sign that a source needs
-xcm vref vref hcm e ctl ibias vdd vss cmfb
-xra hp hcm vss rppd w=0.5u l=40u
-xrb hn hcm vss rppd w=0.5u l=40u
-* more capacitance on the amplifier output for the pins' loop, whose margin is not
-* measured yet
+xcm vref vref cmr e ctl ibias vdd vss cmfb
+xra hp cms vss rppd w=0.5u l=40u
+xrb hn cms vss rppd w=0.5u l=40u
+* more capacitance on the amplifier output for the pins' loop
 xce e vss cap_cmim w=60u l=60u
 
 * starting levels for the operating point
-.nodeset v(outp)=0.58 v(outn)=0.58 v(hp)=0.29 v(hn)=0.29 v(hcm)=0.29
+.nodeset v(outp)=0.58 v(outn)=0.58 v(hp)=0.29 v(hn)=0.29 v(cms)=0.29 v(cmr)=0.29
 .ends outbuf

@@ -10,7 +10,7 @@ xs3 o2p o2n o3p o3n o3p o3n ct0 ct1 ct2 rt0 rt1 rt2 rtb0 rtb1 rtb2 ibias vbn vbp
 xs4 o3p o3n o4p o4n o4p o4n ct0 ct1 ct2 rt0 rt1 rt2 rtb0 rtb1 rtb2 ibias vbn vbp vbx vbl vref vrl vdd vss sec4
 
 * output stage, crossed once to undo the three inversions
-xob o4n o4p outp outn ibias vref vdd vss outbuf
+xob o4n o4p outp outn obcm obcm ibias vref vdd vss outbuf
 
 * offset servo
 xsv outp outn xp xn vbp vdd vss servo

@@ -6,7 +6,7 @@ import pathlib
 BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
 
 # filter copies: (suffix, the loop that copy breaks)
-COPIES = [("a", "s1"), ("b", "s2"), ("c", "s3"), ("d", "s4"), ("e", "servo")]
+COPIES = [("a", "s1"), ("b", "s2"), ("c", "s3"), ("d", "s4"), ("e", "servo"), ("f", "outbuf")]
 
 # positive-feedback loops: (label, cell, instance, X node, output node, feed) in copy a;
 # a feed (bank, resistor, driving node) gives X its DC current through a copy of the
@@ -53,7 +53,9 @@ def filter_copy(k, broken):
                      f"{sense[f's{i}'][0]} {sense[f's{i}'][1]} {codes} "
                      f"{section_bias} vdd vss sec{i}")
     outs = (n("sp"), n("sn")) if broken == "servo" else (n("outp"), n("outn"))
-    lines += [f"xob_{k} {n('o4n')} {n('o4p')} {n('outp')} {n('outn')} {n('ibias')} {n('vref')} vdd vss outbuf",
+    cm = (n("cms"), n("cmr")) if broken == "outbuf" else (n("obcm"), n("obcm"))
+    lines += [f"xob_{k} {n('o4n')} {n('o4p')} {n('outp')} {n('outn')} {cm[0]} {cm[1]} {n('ibias')} {n('vref')} "
+              "vdd vss outbuf",
               f"xsv_{k} {outs[0]} {outs[1]} {n('xp')} {n('xn')} {n('vbp')} vdd vss servo",
               f"clp{k} {n('outp')} 0 1p", f"cln{k} {n('outn')} 0 1p",
               f"rlp{k} {n('outp')} 0 10k", f"rln{k} {n('outn')} 0 10k"]
@@ -65,6 +67,9 @@ def filter_copy(k, broken):
                   f"vmp{k} {a} jp_{k} 0", f"vvp{k} {n('sp')} jp_{k} dc 0 ac 0.5", f"iip{k} 0 jp_{k} dc 0 ac 0",
                   f"vmn{k} {b} jn_{k} 0", f"vvn{k} {n('sn')} jn_{k} dc 0 ac 0.5 180",
                   f"iin{k} 0 jn_{k} dc 0 ac 0 180"]
+    elif broken == "outbuf":
+        lines += ["* series source and shunt current source between the halved pins and the amplifier",
+                  f"vmp{k} {n('cms')} jp_{k} 0", f"vvp{k} {n('cmr')} jp_{k} dc 0 ac 1", f"iip{k} 0 jp_{k} dc 0 ac 0"]
     else:
         i = broken[1]
         lines += ["* series source and shunt current source in each sensing line",
@@ -291,6 +296,11 @@ def main():
             tv.append(f"let tv_{k} = -(v(jp_{k}) - v(jn_{k}))/(v(sp_{k}) - v(sn_{k}))")
             ti.append(f"let ti_{k} = (i(vmp{k}) - i(vmn{k}))/(i(vvp{k}) - i(vvn{k}))")
             amp = 0.5
+        elif broken == "outbuf":
+            tv.append(f"let tv_{k} = -v(jp_{k})/v(cmr_{k})")
+            ti.append(f"let ti_{k} = i(vmp{k})/i(vvp{k})")
+            shunt += [f"alter @vvp{k}[acmag] = 0", f"alter @iip{k}[acmag] = 1"]
+            continue
         else:
             tv.append(f"let tv_{k} = -(v(jp_{k}) + v(jn_{k}))/(v(cmp_{k}) + v(cmn_{k}))")
             ti.append(f"let ti_{k} = (i(vmp{k}) + i(vmn{k}))/(i(vvp{k}) + i(vvn{k}))")

@@ -68,7 +68,7 @@ xwl2p l2p vss cparasitic c=5f
 xwl2n l2n vss cparasitic c=5f
 xwl3p l3p vss cparasitic c=5f
 xwl3n l3n vss cparasitic c=5f
-xob o4n o4p outp outn ibias vref vdd vss outbuf
+xob o4n o4p outp outn obcm obcm ibias vref vdd vss outbuf
 clp outp 0 1p
 cln outn 0 1p
 rlp outp 0 10k
