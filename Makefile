@@ -5,6 +5,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK ?= ihp-sg13g2
 CONFIG := signoff/reef_delay.toml
+SEC4 := signoff/sec4.toml
 CORNER ?= tt
 
 .PHONY: venv sim test check signoff banks decks blocks gm sections dcchart levels crossings clean
@@ -26,11 +27,14 @@ sim: $(PYTHON)
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-# the test command: unit tests, then the whole sign-off run
+# the test command: unit tests, then sec4's own sign-off (drawn, extracted, its row and
+# its layout fault), then the whole filter's sign-off run
 check: test layout
+	signoff run $(SEC4)
 	signoff run $(CONFIG)
 
 signoff: $(PYTHON) layout
+	signoff run $(SEC4)
 	signoff run $(CONFIG)
 
 # regenerate the tuning banks
@@ -53,7 +57,7 @@ levels: $(PYTHON)
 
 # block benches and the trim at ss_cold and the crossings of signoff/crossings.toml,
 # into doc/crossings.rst (outside CI)
-crossings: $(PYTHON)
+crossings: $(PYTHON) layout
 	$(PYTHON) tools/blocks.py crossings
 
 clean:

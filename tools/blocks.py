@@ -448,6 +448,8 @@ def crossings():
            "schematic netlists ``cells/*.spice``, one ngspice thread each) and the whole filter's trim",
            f"through ``signoff sim``. The crossing corners are in ``{CROSSINGS}``, which signoff reads",
            f"as a configuration of its own; ss_cold is the locked corner of ``{LOCKED}``.",
+           "The trim simulates the drawn sec4 extracted, as every row does; the block benches",
+           "use the schematic, where sec4 has no wire loads.",
            "A run that failed is written as failed, with its reason.", "",
            f"Netlists and benches: commit {commit}"
            + (f", with uncommitted changes to {', '.join(changed)}" if changed else "")
