@@ -26,6 +26,9 @@ PF_LOOPS = [
 # devices at a transconductor's X node: (sinks, common-gate sources)
 X_DEVICES = {"gm1pf": (("xm6", "xm7"), ("xm1", "xm2")), "gm3pf": (("xm6",), ("xm1",))}
 
+# starting levels of S4's half nodes, as in bqhalf
+S4_LEVELS = (("x1", 0.2), ("n1", 0.6), ("b1", 0.26), ("x3", 0.21), ("n2", 0.69), ("g1", 0.74), ("g3", 0.74))
+
 BIAS = "ibias vbn vbp vbx vbfp vbl vref vrl"
 CODES = "ct0 ct1 ct2 rt0 rt1 rt2 rtb0 rtb1 rtb2"
 
@@ -52,6 +55,9 @@ def filter_copy(k, broken):
         lines.append(f"xs{i}_{k} {n(f'o{i-1}p')} {n(f'o{i-1}n')} {n(f'o{i}p')} {n(f'o{i}n')} "
                      f"{sense[f's{i}'][0]} {sense[f's{i}'][1]} {codes} "
                      f"{section_bias} vdd vss sec{i}")
+    # the drawn sec4 comes extracted, without its cells' starting levels (as in reef_delay)
+    lines.append(".nodeset " + " ".join(f"v(xs4_{k}.{node}{h})={level}" for h in "pn"
+                                        for node, level in S4_LEVELS))
     outs = (n("sp"), n("sn")) if broken == "servo" else (n("outp"), n("outn"))
     cm = (n("cms"), n("cmr")) if broken == "outbuf" else (n("obcm"), n("obcm"))
     lines += [f"xob_{k} {n('o4n')} {n('o4p')} {n('outp')} {n('outn')} {cm[0]} {cm[1]} {n('ibias')} {n('vref')} "
