@@ -221,3 +221,85 @@ stays pending. Node 2's resistance falls from 22 to 16 kohm between the negative
 positive peak (block bench gm at tt), and the loop gain around each biquad, estimated from the section fit and the node
 resistances, is only about 4, so the node's nonlinear resistance reaches the output. The per-biquad HD3 bench and
 the 6 dB lower internal swing of the plan are the next steps.
+
+Positive-feedback loop gain under mismatch
+------------------------------------------
+
+The first mismatch run of T0 (``signoff sim signoff/reef_delay.toml pfloop --samples 30``,
+schematic) read 0.29 to 0.82, with 3 of 210 loop values above 0.8. Its spread (one sigma
+0.08 to 0.13 per loop) came from the bench, not from the halves: each loop was measured
+on two copies of the half, one for the voltage and one for the current injection, each
+with its own mismatch draw, and each copy's X node was held by a voltage source at the
+level of filter copy a, a third draw. A half whose gate diode or common-gate device
+is a few millivolts off then carried a common-gate current 10 to 20 % off its own,
+which a half in the filter never does: there X is held by R, ten times r_x, so its level
+follows the half. The bench now measures each loop on one copy of the half with both
+injections (two AC runs, as the common-mode loops are measured), with X held at AC ground
+by 1 uF and fed its DC current as in the filter: through a copy of the section's own
+resistor bank from the driving node's level, or for S1, whose X node also carries the
+section's sinks and the servo, as the current that reaches X from outside the cell in
+filter copy a. A level out of range stops the run with an error instead of a figure (one
+sample of the first version of this bench read 3e-5 because its operating point had
+failed). With it, 30 samples at tt read 0.43 to 0.62 at worst per sample (one sigma
+0.03 to 0.07 per loop) on the schematic.
+
+S1's common-mode loop through vrl
+---------------------------------
+
+S1's cmfb loop read 47 degrees at ss_cold and ff_cold after the attempts in "cmfb loop
+through the section". Its loop gain (voltage injection at the sense input of S1's cmfb,
+a scratch deck of the stability bench's filter copy a) showed a second pole near 5 MHz,
+from vrl: S1's RL halves return their common-mode current to vrl, which came from a
+20 uA chain with 12 kohm of rppd under a 2.4 pF capacitor, so the common-mode resistance
+of S1's node was RL plus twice about 20 kohm. With vrl replaced by an ideal source of the
+same level in that scratch deck, the DC loop gain fell by 15 dB and the margin rose from
+57 to 88 degrees at tt. The vrl chain is now ten times wider and carries 200 uA, for about
+2 kohm. ``signoff sim signoff/reef_delay.toml stability --corner NAME`` (schematic) then
+read the worst loop at 73.1 degrees at tt, 73.9 at ss_cold, 78.3 at ss_hot and 65.2 at
+ff_cold, where the worst is now S3's loop; S1's reads 71.6 at ff_cold.
+
+MIM plates above the kit's limit
+--------------------------------
+
+The layout's DRC run showed that one cap_cmim may hold at most 5625 um2 (rule MIM.g), and
+the cmfb's 110 um square, S1's 100 um square and the servo's 100 um square were larger.
+Each is now two or four units in parallel (four of 55 um in the cmfb, two of 70 um in S1,
+two of 70.7 um in the servo), with the same area and a little more edge.
+
+Common-gate current and HD3 at ss_cold
+--------------------------------------
+
+The new block bench hd3sec (``make hd3sec CORNER=NAME``) drives each section alone to
+400 mVpp differential at 25 MHz. Before the changes below, it read S1 to S4 at -55.2,
+-52.8, -52.2 and -48.7 dBc at tt and -50.6, -41.5, -40.5 and -31.7 dBc at ss_cold. The four
+add nearly in phase (within 30 degrees), which accounts for the whole filter's -39.5 dBc
+at tt. At ss_cold Gm1's common-gate branch rested at 71 to 120 uA while R1 carries
++/- 60 to 75 uA of signal, so S4's common gate fell to 12 uA at the peaks; the flat share
+of the X sink (60 uA) was below R1's DC current there (105 uA). Changes, each with the
+hd3 bench at tt and ss_cold (``signoff sim signoff/reef_delay.toml hd3 --corner NAME``,
+schematic) unless named:
+
+1. The revised level plan (above): -22 dBc to -39.5 dBc at tt; -20.9 dBc at ss_cold.
+2. gm1pf's flat X sink from 60 to 140 uA (S1's own flat sinks 80 uA smaller, so S1's
+   total stays): hd3sec at ss_cold S2 to S4 -45.3, -44.1, -38.2 dBc, and at tt S1 to S4
+   -53.6, -53.2, -52.5, -49.5 dBc; the whole filter -41.1 dBc at tt and -27.7 dBc at
+   ss_cold. r_x of gm1pf fell from 111 to 84 ohm at tt and from 255 to 170 ohm at ss_cold
+   (block bench gm), so the trimmed gain rose to +0.69 dB at tt and -3.33 dB at ss_cold
+   (from -5.27 dB); R1 of S2 to S4 and S1's R were raised 2 % to bring tt back to +0.10 dB.
+   A sink of 220 uA was tried first and put S1 at -28 dBc at tt (hd3sec), so it was not kept.
+3. A flat 60 uA share on gm3pf's X sink, with the same on its node-2 sink: hd3sec at
+   ss_cold unchanged (S2 -45.2, S4 -38.2 dBc), so Gm3 does not limit, and it was reverted.
+4. The output stage's sinks at S4's outputs from 520/0.5 um to 1040/1 um: with ideal
+   sinks S4 reads -54.2 dBc at tt against -49.7 dBc (hd3sec), because each sink's output
+   conductance moves with S4's swing; 1040/0.5 um gave -49.6, 260/0.25 um -48.3,
+   1040/1 um -51.3 and 2080/2 um -52.4 dBc. With 1040/1 um the whole filter read
+   -41.3 dBc at tt against -41.1, and fc before trim moved from -0.1 to +3.7 %, because the
+   wider sinks load S4's output; with the drawn sec4 (below) S4's node capacitance has no
+   room to spare, so the change was reverted.
+
+The row stays pending. The biquads miss the -55 dBc hold of the plan by 2 to 6 dB at tt
+and more at ss_cold, where the filter's gain is also 3.3 dB low, so the earlier sections
+carry more than the output's swing. The 6 dB lower internal swing (S1 attenuating, the
+output stage gaining it back as one more resistor-defined transconductor) is the next
+step; it needs a new output stage that drives the pins' 1 pF through less than about
+300 ohm, and it was not built.
