@@ -303,3 +303,58 @@ carry more than the output's swing. The 6 dB lower internal swing (S1 attenuatin
 output stage gaining it back as one more resistor-defined transconductor) is the next
 step; it needs a new output stage that drives the pins' 1 pF through less than about
 300 ohm, and it was not built.
+
+Drawn sec4
+----------
+
+sec4 is drawn by ``tools/sec4_layout.py`` (``make layout``) and signed off alone by
+``signoff run signoff/sec4.toml`` (DRC, LVS, its offset row and the planted layout fault).
+The first floorplan, with a shared side channel of Metal3 lines about 300 um tall, put
+200 to 212 fF of wiring on each of nodes 1 and 2; the extracted sec4 then fitted at 78.9 MHz
+against 158.6 MHz on the schematic (the row bench of ``signoff/sec4.toml``, sec4 alone).
+The second, with each row mirrored about the centre line and the nets shared between rows
+in a bundle of Metal5 lines at the centre, cut this to 95 to 134 fF (3,790 fF in all), and
+the whole filter's trim bench at tt with the extracted sec4 read gd_ripple 7.7 % (2.3 %
+with the schematic sec4). The third puts the node-1 and node-2 rows side by side, the
+devices on those nodes nearest the centre and their tracks lowest in each channel: 82 to
+93 fF on node 1, 67 to 75 fF on node 2, 3,631 fF in all, 85,964 um2. With it, C1 and C2 of
+S4 were lowered from 269.2 and 64.5 fF to 190.0 and 35.0 fF of bank, and the trim bench
+read gd_ripple 4.76 % at tt, 3.64 % at ss_hot and 6.47 % at ss_cold (``signoff sim
+signoff/reef_delay.toml trim --corner NAME``, extracted sec4). Even with both banks removed
+the extracted S4 fits below the 205 MHz that the transfer function asks of it in the
+filter (155 MHz, Q 0.99, with the second floorplan), so the rest has to come from a layout
+with one cluster per integrating node, or from S4's impedance level; a lower R moves more
+signal current through Gm1, which is the limit of HD3 at ss_cold. The n half's nodes carry
+about 11 % more wiring than the p half's, which is not explained yet.
+
+Operating point of the extracted sec4
+-------------------------------------
+
+The extracted sec4 is a flat netlist without its cells' ``.nodeset`` lines. At ff_cold the
+trim bench's run at codes 111/111 found no operating point by gmin or source stepping and
+did not finish its transient fallback in 22 minutes of CPU time. With the starting levels of
+S4's half nodes given in the top cell (and in the stability benches' filter copies) the
+same deck found its point in 13 seconds.
+
+Crossing at ss_cold with bcs passives
+-------------------------------------
+
+At ss_cold_bcs ngspice finds the whole filter's operating point only by its transient
+fallback (``make crossings``). There the common-mode loops hold the section outputs 35 mV
+off vref (S1 and S3 at 0.222 V, S2 and S4 at 0.29 V against 0.256 V), so some cmfb
+devices run out of range. Starting levels for the bias cell's lines did not help. This is
+open (pending crossings_op_ss_cold_bcs).
+
+Common-mode loops with the drawn sec4
+-------------------------------------
+
+The clean-clone CI run with the extracted sec4 read the biquads' cmfb loops at 6.3, 12.2 and
+6.7 degrees at ff_cold (62.5 to 74.3 degrees with the schematic sec4,
+``signoff sim signoff/reef_delay.toml stability --corner ff_cold --schematic``). A one-copy
+deck cut from that run's stability bench (S4's loop broken, extracted sec4) showed S4's own
+loop crossing at 12.6 MHz, rising again above 0 dB near 28 MHz and crossing a third time at
+35 MHz with 7 degrees: the drawn S4's common-mode response peaks there. With 18 pF more on
+S4's cmfb output (four more 55 um units in sec4, drawn) the same deck crosses once, at
+7.1 MHz with 80 degrees. S2's loop in its own one-copy deck then crosses once at 30 MHz
+with 35 degrees, with a peak of +4 dB between 10 and 100 MHz, although S2 is not drawn;
+how the drawn S4 reaches S2's loop is not found yet, and the row stays pending.

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit work, by reading and arithmetic, and every
 finding below has a fix in the plan. A second reading of the plan added cases C1 and
-C2. After the first circuit, a review of the revised level plan added R13 to R17. The last column names what covers the finding in this landing: a row of the
+C2. After the first circuit, a review of the revised level plan added R13 to R17, and the
+work on every corner, mismatch and the drawn sec4 found R18 to R24. The last column names what covers the finding in this landing: a row of the
 specification run by ``signoff``, a block bench (``make gm``, ``make sections``,
 ``make dcchart``), a unit test, or the entry of ``signoff/pending`` that holds it open.
 Figures are from the schematic netlist of the revised circuit, printed by the whole
@@ -177,3 +178,61 @@ tt unless a corner is named.
      - DC chart switch overdrive at every corner (S1's RL switches 0.13 to 0.17 V,
        below 150 mV at ff_cold). Row passband_gain over the rtune sweep is printed
        by the trim bench.
+   * - R18
+     - The mismatch bench of T0 held each half's X node at the level of another
+       instance with its own mismatch draw, and took the two injections from two
+       copies with two more draws, so T0 read up to 0.82 where no half in the filter
+       sits.
+     - serious
+     - Each loop is measured on one half with both injections; X is held at AC ground
+       by 1 uF and fed its DC current as in the filter (through a copy of the
+       section's resistor bank, or for S1 the current taken from filter copy a); a
+       level out of range stops the run with an error.
+     - Project row pf_loop_gain_mismatch (30 samples at tt, pfloop) and row
+       pf_loop_gain at every corner (stability).
+   * - R19
+     - S1's RL halves return their common-mode current to vrl, whose 20 uA chain and
+       2.4 pF put a pole near 5 MHz inside S1's cmfb loop (47 degrees at ss_cold and
+       ff_cold).
+     - serious
+     - The vrl chain is ten times wider and carries 200 uA, for about 2 kohm.
+     - Row loop_pm at every corner (stability, loop a).
+   * - R20
+     - One cap_cmim may hold at most 5625 um2 (MIM.g), and the cmfb's, S1's and the
+       servo's integrating capacitors were larger.
+     - minor
+     - Each is two or four units in parallel.
+     - DRC of the drawn sec4 (``signoff run signoff/sec4.toml``), which holds the
+       cmfb's four units. S1 and the servo are not drawn, so their units are not
+       checked by DRC.
+   * - R21
+     - The drawn sec4 carries 67 to 93 fF of wiring on each integrating node against
+       5 fF estimated, so S4 fits far below its schematic f0 and the group delay
+       ripple grows.
+     - serious
+     - Node-1 and node-2 rows side by side with local node tracks, and S4's banks
+       refit for the extracted section; a layout with one cluster per node is the
+       next step.
+     - Every row simulates the extracted sec4. Row gd_ripple (pending at ss_cold and
+       ff_cold) and the pending item sec4_wiring.
+   * - R22
+     - The extracted sec4 is flat and has none of its cells' ``.nodeset`` lines, so
+       ngspice's operating point could fall to a transient fallback that did not
+       finish (trim at ff_cold, codes 111/111).
+     - serious
+     - Starting levels of S4's half nodes in the top cell and in the stability
+       benches' filter copies.
+     - Rows fc_error and gd_ripple at ff_cold (trim bench), which sweep every code.
+   * - R23
+     - The output stage's sinks at S4's outputs change their output conductance with
+       S4's swing, which costs S4 about 4.5 dB of HD3 against ideal sinks.
+     - minor
+     - Longer sinks were tried (1040/1 um: 2 dB better for S4, 0.2 dB for the
+       filter) and reverted, because they load S4's output.
+     - Block bench hd3sec at tt; row hd3 (pending).
+   * - R24
+     - The output stage's own common-mode loop had no measured margin.
+     - serious
+     - Its sense is brought out as two pins, tied in the top cell, so that the
+       stability bench breaks the loop between them.
+     - Row loop_pm at every corner (stability, loop f).

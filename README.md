@@ -21,36 +21,49 @@ ctune[2:0], rtune[2:0] -> tunedrv -> capacitor banks and resistor banks
 
 ## Results
 
-Revised level plan, schematic netlist (`cells/*.spice` with estimated wire loads; no
-block is drawn yet), codes chosen by the trim rule at each corner. Every figure was
-printed by the whole `signoff run signoff/reef_delay.toml` of this landing, bench named
-in the table. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives),
+Revised level plan, with sec4 drawn (`tools/sec4_layout.py`) and simulated extracted
+(capacitance only) in every row; the other blocks are simulated from their schematics
+(`cells/*.spice`, with estimated wire loads). Codes are chosen by the trim rule at each
+corner. Every figure was printed by the whole `signoff run signoff/reef_delay.toml` of the
+clean-clone `.ci/run` at commit 5884e1c, bench named in the table, except the ff_cold
+loop_pm note below. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives),
 ss_hot (1.08 V, 85 C, wcs), ff_cold (1.32 V, -40 C, bcs).
 
 | Row | Limit | Bench | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
 | function_tt (dB) | -1 to 1 | function | -0.07 | | | | met |
-| function_stop (dB) | at least 40 | function | 56.0 | 60.2 | 54.6 | 54.0 | met |
-| fc_error (%) | within 5 | trim | -0.57 | +1.34 | -8.12 | +15.3 | missed at ss_hot, ff_cold |
-| fc_untrimmed (%) | reported | trim | +2.87 | -2.29 | -27.7 | +48.8 | stretch |
-| gd_ripple (%) | at most 5 | trim | 2.50 | 4.01 | 1.05 | 4.90 | met |
-| passband_gain (dB) | within 0.5 | trim | +0.10 | -5.27 | -3.01 | +2.18 | missed away from tt |
-| hd3 (dBc) | at most -42 | hd3 | -39.5 | -20.9 | -28.7 | -44.2 | missed but at ff_cold |
-| offset (mV, 3 sigma, 30 samples) | within 15 | offset | -4.5 to +6.2 | | | | met |
-| loop_pm (deg, worst loop) | at least 55 | stability | 56.1 | 47.1 | 65.0 | 46.9 | missed (S1's cmfb) |
-| pf_loop_gain | at most 0.8 | stability | 0.55 | 0.56 | 0.53 | 0.61 | met |
-| pf_loop_gain_mismatch (30 samples, project row) | at most 0.8 | pfloop | 0.82 | | | | missed |
-| startup (us, 10 us ramp) | at most 20 | startup | 9.98 | 9.94 | 10.1 | 11.5 | met |
-| power (mW) | at most 24 | power | 19.3 | | | | met |
-| noise (nV/rtHz) | at most 60 | noise | 126 | 147 | 172 | 96 | stretch, unmet |
+| function_stop (dB) | at least 40 | function | 61.1 | 66.7 | 58.4 | 56.3 | met |
+| fc_error (%) | within 5 | trim | -0.01 | -0.69 | -3.23 | +16.4 | missed at ff_cold |
+| fc_untrimmed (%) | reported | trim | +10.1 | +2.6 | -25.0 | +56.1 | stretch |
+| gd_ripple (%) | at most 5 | trim | 4.76 | 6.47 | 3.64 | 7.52 | missed at ss_cold, ff_cold |
+| passband_gain (dB) | within 0.5 | trim | +0.09 | -3.83 | -3.07 | +2.17 | missed away from tt |
+| hd3 (dBc) | at most -42 | hd3 | -40.3 | -27.2 | -28.8 | -45.4 | missed but at ff_cold |
+| offset (mV, 3 sigma, 30 samples) | within 15 | offset | -7.1 to +7.1 | | | | met |
+| loop_pm (deg, worst loop) | at least 55 | stability | 71.2 | 72.0 | 76.6 | 6.3 | missed at ff_cold |
+| pf_loop_gain | at most 0.8 | stability | 0.57 | 0.56 | 0.53 | 0.65 | met |
+| pf_loop_gain_mismatch (30 samples, project row) | at most 0.8 | pfloop | 0.62 | | | | met |
+| startup (us, 10 us ramp) | at most 20 | startup | 9.98 | 9.95 | 10.1 | 11.6 | met |
+| power (mW) | at most 24 | power | 20.1 | | | | met |
+| noise (nV/rtHz) | at most 60 | noise | 131 | 140 | 180 | 99 | stretch, unmet |
+| sec4 vos (mV, `signoff/sec4.toml`) | within 3 | sec4_row | 0.00 | 0.00 | | 0.00 | met (extracted sec4 alone) |
 
-The rows that are not met, and every part not built yet (the Verilog-A model, the sec4
-layout and their faults, the crossings), are listed with their reasons in
-`signoff/pending`. The whole `.ci/run` of this landing on a clean clone with an empty
-HOME took 9 min 24 s of wall time on 8 cores and ended `SIGNOFF OPEN`. The level plan and
-its table at five corners are in
-`doc/levels.rst`; the design failures met on the way, with the attempts on the unmet
-rows, are in `doc/design_notes.rst`.
+At ff_cold the biquads' cmfb loops crossed a second time near 35 MHz, from the drawn S4's
+own common-mode peak. After that run, S4 got 18 pF more on its cmfb output; a one-copy
+deck of the stability bench then reads S4's loop at 80 degrees at ff_cold, and S2's at
+35 degrees (design notes, common-mode loops with the drawn sec4). The second clean-clone
+run, after that change, is recorded in the closing note of this work.
+
+The rows that are not met, and every part not built yet (the Verilog-A model and its
+fault), are listed with their reasons in `signoff/pending`. The clean-clone `.ci/run` at
+5884e1c, with an empty HOME, took 59 min 33 s of wall time on 8 cores (the stability
+bench, with six whole-filter copies that each hold the extracted sec4, takes about 16 min a
+corner, and the planted fault of R9 runs it again) and ended `SIGNOFF FAIL` only on
+loop_pm at ff_cold, which is now in the pending list; `signoff run signoff/sec4.toml` ended
+`SIGNOFF PASS`. The level plan and its table at five corners are in `doc/levels.rst`; the
+crossings in `doc/crossings.rst`; the design failures met on the way, with the attempts on
+the unmet rows, in `doc/design_notes.rst`.
+
+![sec4 layout](doc/sec4_layout.png)
 
 ![Response at tt](doc/response_tt.png)
 
@@ -67,8 +80,8 @@ rows, are in `doc/design_notes.rst`.
 
 ## Using it
 
-You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, and
-`signoff`, the sign-off tool of this project. Only a run whose last line is
+You need ngspice, KLayout (with its Python module), the IHP SG13G2 PDK under `$PDK_ROOT`,
+Python 3 with venv, and `signoff`, the sign-off tool of this project. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
 pending list.
 
@@ -76,9 +89,11 @@ pending list.
 |---|---|
 | `make sim` | trims and simulates the filter at tt, and plots its response and group delay to `doc/response_tt.png` |
 | `make test` | runs the unit tests of the measurement package |
-| `make check` | the test command: `make test`, then `signoff run signoff/reef_delay.toml` whole |
-| `make gm`, `make sections`, `make dcchart` | block benches at `CORNER=tt` (or `ss_cold`, `ss_hot`, `ff_cold`, and the crossings `ff_hot_low`, `ss_cold_bcs`, `ff_cold_wcs`) |
+| `make check` | the test command: `make test`, `make layout`, then `signoff run signoff/sec4.toml` (sec4 drawn: DRC, LVS, its offset row and the planted layout fault) and `signoff run signoff/reef_delay.toml` whole |
+| `make layout` | draws sec4 from the kit's PCells into `build/gds/sec4.gds` and its picture `doc/sec4_layout.png` (KLayout) |
+| `make gm`, `make sections`, `make dcchart`, `make b2`, `make hd3sec` | block benches at `CORNER=tt` (or `ss_cold`, `ss_hot`, `ff_cold`, and the crossings `ff_hot_low`, `ss_cold_bcs`, `ff_cold_wcs`) |
 | `make levels` | the DC chart at the five corners of the level plan, written to `doc/levels_table.rst` |
+| `make crossings` | the block benches and the trim at ss_cold and the three crossings of `signoff/crossings.toml`, written to `doc/crossings.rst` (outside CI) |
 | `make banks` | rewrites the capacitor and resistor banks from `tools/gen_banks.py` |
 | `make decks` | rewrites `benches/stability.sp` and `benches/pfloop.sp` from `tools/gen_stability.py` |
 
@@ -87,8 +102,10 @@ Both `make sim` and `make test` build the virtual environment in `.venv` first. 
 
 The block benches are design aids and carry no row. `gm` prints r_x and the output
 resistance of each transconductor (node 2 also at its signal peaks), `sections` fits every section's response for f0, Q,
-gain and excess phase, and `dcchart` prints every node level and every device's
-Vds - Vdsat, with the overdrive of every bank switch.
+gain and excess phase, `dcchart` prints every node level and every device's
+Vds - Vdsat, with the overdrive of every bank switch, `b2` drives S2's follower B2 at
++/- 140 mV into its real loads (gain, HD2, HD3, output resistance), and `hd3sec` drives
+each section alone to 400 mVpp differential at 25 MHz for its own HD3.
 
 ## Layout of the project
 
@@ -99,6 +116,7 @@ Vds - Vdsat, with the overdrive of every bank switch.
 | `reefdelay/` | measurement package, trim rule and bench plumbing |
 | `signoff/` | sign-off configuration, the locked rows and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | review table, design notes, DC charts and plots |
+| `doc/` | review table, design notes, DC charts, level table, crossings and plots |
+| `tools/` | bank and deck generators, the block-bench runner and the sec4 layout script |
 
 The measurement package uses numpy and scipy, and its tests use pytest.
