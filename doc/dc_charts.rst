@@ -22,6 +22,7 @@ held below their saturated current so that their Vds follows the sink's Vdsat.
 Every bank switch is an NMOS at the low end of its resistor (the section output, X1 or
 X3, near 0.2 to 0.3 V), except S1's RL switches, which are PMOS at the vrl end (0.57 to
 0.75 V). The NMOS on-switches keep at least 0.22 V of overdrive at ss_cold and 0.27 V
-at ss_hot. S1's RL PMOS switches keep 0.16 V at ss_cold, ss_hot and tt but only 0.13 V
-at ff_cold, below the 150 mV rule, because vrl is lowest there. The chart is taken at
+at ss_hot. S1's RL PMOS switches keep 0.164 V at ss_hot and 0.150 V at tt, but only 0.143 V at
+ss_cold and 0.117 V at ff_cold, below the 150 mV rule (ff_cold because vrl is lowest
+there). The chart is taken at
 rest, so the signal peaks are not in these figures.

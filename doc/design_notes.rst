@@ -173,7 +173,7 @@ Its loop is not broken in the stability bench yet (pending outbuf_cm_loop).
 Gain and tuning range away from tt
 ----------------------------------
 
-The whole ``.ci/run`` of this landing (trim bench, schematic netlist) gives:
+The whole ``.ci/run`` of the landing before the drawn sec4 (trim bench, schematic netlist, commit 6db4a61) gave:
 
 =========== ========= ============== ============ =========
 Corner      fc error  fc before trim ripple       gain
@@ -206,8 +206,10 @@ against 205 MHz and 1.126, and the other sections within 5 % of f0 and 4 % of Q.
 takes up the fc shift and the ripple at tt is 2.50 %, but S4's bank values are to be
 refitted with the output stage in place.
 
-fc_error stays pending at ss_hot and ff_cold, and passband_gain at ss_cold, ss_hot and
-ff_cold. Group delay ripple is met at every corner. The next step
+With the drawn sec4 and the changes of the notes below, the clean-clone run at 5884e1c
+reads fc_error -0.01, -0.69, -3.23 and +16.4 % and passband_gain +0.09, -3.83, -3.07 and
++2.17 dB at tt, ss_cold, ss_hot and ff_cold, so fc_error stays pending at ff_cold and
+passband_gain away from tt. The next step
 is to take node 1 and node 2's resistance up (the reference paper's positive-feedback
 output stage) and the followers' gain spread out of the loops.
 

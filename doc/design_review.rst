@@ -7,9 +7,10 @@ C2. After the first circuit, a review of the revised level plan added R13 to R17
 work on every corner, mismatch and the drawn sec4 found R18 to R24. The last column names what covers the finding in this landing: a row of the
 specification run by ``signoff``, a block bench (``make gm``, ``make sections``,
 ``make dcchart``), a unit test, or the entry of ``signoff/pending`` that holds it open.
-Figures are from the schematic netlist of the revised circuit, printed by the whole
-``.ci/run`` (``signoff run signoff/reef_delay.toml``) of this landing or by the named block bench, at
-tt unless a corner is named.
+Row figures are from the whole clean-clone ``.ci/run`` (``signoff run
+signoff/reef_delay.toml``) at commit 5884e1c, where every row simulates the drawn sec4
+extracted and the other blocks from their schematics; block-bench figures are from the
+named bench on the schematic; at tt unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -27,9 +28,9 @@ tt unless a corner is named.
      - r_x, the driving follower's resistance and the replica's share of the X
        current are designed into R1 and S1's input resistor; fc is read 3.01 dB
        below the 1 MHz gain.
-     - Row passband_gain (trim gain_db, +0.10 dB at tt, -5.27 dB at ss_cold,
-       -3.01 dB at ss_hot, +2.18 dB at ff_cold). Block bench gm prints r_x (111 ohm for gm1pf and 147
-       ohm for gm3pf at tt, 255 and 327 ohm at ss_cold). Unit test on a response
+     - Row passband_gain (trim gain_db, +0.09 dB at tt, -3.83 dB at ss_cold,
+       -3.07 dB at ss_hot, +2.17 dB at ff_cold). Block bench gm prints r_x (84 ohm for gm1pf and 147
+       ohm for gm3pf at tt, 170 and 328 ohm at ss_cold). Unit test on a response
        with -0.5 dB of gain. The corners are pending.
    * - R2
      - A fold mirror fast enough for the bandwidth gives 77 to 104 mV of output
@@ -37,7 +38,7 @@ tt unless a corner is named.
      - serious
      - Gm1 has no fold. A continuous offset servo injects at S1's X nodes, with its
        corner at most 50 kHz.
-     - Row offset (30 samples), met with -4.5 to +6.2 mV at 3 sigma, and row
+     - Row offset (30 samples), met with -7.1 to +7.1 mV at 3 sigma, and row
        loop_pm, where the servo has 87.9 to 89.8 degrees over the corners.
    * - R3
      - Fold diode, common-gate device and sink do not stack in 1.08 V at ss_cold.
@@ -51,8 +52,8 @@ tt unless a corner is named.
      - A fold output of 14 to 43 kohm sets the gain and lowers Q.
      - serious
      - At least 400 kohm at node 2 and 100 kohm at node 1.
-     - Block bench gm prints 21 kohm at node 1 and 19 kohm at node 2 at tt (34 and
-       31 kohm at ss_cold). Both miss their figures, which stay open in the pending
+     - Block bench gm prints 20.7 kohm at node 1 and 19.3 kohm at node 2 at tt (31.9
+       and 31.6 kohm at ss_cold). Both miss their figures, which stay open in the pending
        list (node2_resistance).
    * - R5
      - r_x drifts with temperature under a constant bias current.
@@ -67,14 +68,17 @@ tt unless a corner is named.
      - R4's DC current (about 0.2 mA) is budgeted in the node-1 loads and in B2's
        sink. Gm1 branches carry 0.22 mA at tt. B2 carries 0.5 mA, below the
        0.7 mA of the plan, because a larger B2 adds too much capacitance to node 2.
-     - Row hd3, pending (-39.5 dBc at tt, -44.2 dBc at ff_cold, -20.9 dBc at
-       ss_cold). The B2 block bench is not built yet.
+     - Row hd3, pending (-40.3 dBc at tt, -45.4 dBc at ff_cold, -27.2 dBc at
+       ss_cold). Block bench b2 (``make b2``): B2 carries 512 uA at tt and 499 uA at
+       ss_cold, with gain 0.727 and 0.759, HD3 -60.4 and -63.4 dBc at +/- 140 mV, and
+       109 and 93 ohm of output resistance.
    * - R7
      - S1's common mode had no resistive path, so its cmfb had 9 to 33 degrees of
        margin.
      - serious
      - RL is built as two halves whose midpoint is held at a reference (vrl).
-     - Row loop_pm (cmfb of S1) and row startup.
+     - Row loop_pm (cmfb of S1, loop a: 71.5 to 83.4 degrees over the corners) and
+       row startup.
    * - R8
      - Q is 4 to 8 % high because B2's output resistance lets R4's current
        modulate its output.
@@ -82,14 +86,15 @@ tt unless a corner is named.
      - Every capacitor is fitted against the section's measured response, which
        holds this term and the others.
      - Block bench sections prints each section's fitted f0 and Q against
-       design. Row gd_ripple, met at every corner (1.05 to 4.90 %).
+       design. Row gd_ripple: 4.76 % at tt and 3.64 % at ss_hot, but 6.47 % at ss_cold
+       and 7.52 % at ff_cold with the drawn sec4 (pending; R21).
    * - R9
      - The positive-feedback loop broken in circuit reads T0/(1 + gm R), so a T0
        of 1.2 would pass.
      - serious
      - pf_loop_gain is the peak of T(jw) with the loop's X node held at AC ground.
-     - Row pf_loop_gain (0.30 to 0.61 over the corners), the project's row
-       pf_loop_gain_mismatch (30 samples at tt, 0.82 at worst, pending), and the
+     - Row pf_loop_gain (0.38 to 0.65 over the corners), the project's row
+       pf_loop_gain_mismatch (30 samples at tt, 0.43 to 0.62; R18), and the
        planted fault ``tests/faults/r9_high_t0.patch``, which raises T0 of gm1pf
        above 0.8 and failed that row in the whole run.
    * - R10
@@ -110,7 +115,7 @@ tt unless a corner is named.
      - Resistors give 27 nV/rtHz and undegenerated current sources add more.
      - minor
      - Stretch row. Degenerate current sources where headroom allows.
-     - Row noise (stretch), printed unmet (126 nV/rtHz at tt).
+     - Row noise (stretch), printed unmet (131 nV/rtHz at tt).
    * - C1
      - The startup bench passes a filter that never starts: a dead constant-gm
        cell leaves both outputs near 0 V, which settle at once.
@@ -128,8 +133,8 @@ tt unless a corner is named.
      - Every bank switch is listed in the DC chart with |Vgs| - |Vth| at its own
        source level, so body effect is in the threshold.
      - Block bench dcchart. R4's switches are now NMOS at the output end with at
-       least 0.22 V at ss_cold; S1's RL PMOS switches have 0.16 V at ss_cold and
-       0.13 V at ff_cold, so the case stays open (rbank_switch_overdrive).
+       least 0.22 V at ss_cold; S1's RL PMOS switches have 0.143 V at ss_cold and
+       0.117 V at ff_cold, so the case stays open (rbank_switch_overdrive).
    * - R13
      - Node 2 as an upper node has no room for a cascode at ss_cold, so one PMOS
        sets its resistance (14 to 51 kohm at rest, 6 to 16 kohm at the peak), and
@@ -137,10 +142,12 @@ tt unless a corner is named.
      - serious
      - Node 2's resistance is measured at rest and at the +/- 0.12 V peaks, and each
        biquad is held to -55 dBc at its own swing.
-     - Block bench gm prints node 2 at rest and at both peaks (19, 16 and 22 kohm at
-       tt; 31, 25 and 36 kohm at ss_cold). Row hd3 at every corner (-39.5 dBc at
-       tt). The per-biquad HD3 in the section bench and the 6 dB swing reduction
-       are not built yet.
+     - Block bench gm prints node 2 at rest and at both peaks (19.3, 15.5 and 22.1
+       kohm at tt; 31.6, 24.8 and 36.5 kohm at ss_cold). Block bench hd3sec (``make
+       hd3sec``) drives each section alone to 400 mVpp: S2 to S4 read -53.2, -52.5 and
+       -49.5 dBc at tt and -45.3, -44.1 and -38.2 dBc at ss_cold, against -55 dBc
+       (pending biquad_hd3). Row hd3 at every corner (-40.3 dBc at tt). The 6 dB swing
+       reduction is not built.
    * - R14
      - A section output reference that follows vdd moves the output from 0.31 V to
        0.66 V over the corners, and R4's current from 250 uA to -10 uA.
@@ -150,15 +157,16 @@ tt unless a corner is named.
        to twice vref.
      - ``make levels``: section outputs 0.26 to 0.30 V and pins 0.55 to 0.60 V over
        the five corners of the level plan. Row startup checks the pins' 0.45 to
-       0.75 V window (met at every corner, 9.9 to 11.5 us for the 10 us ramp).
+       0.75 V window (met at every corner, 9.9 to 11.6 us for the 10 us ramp).
    * - R15
      - An NMOS cmfb pair needs 0.58 V of input common mode at ss_cold, so at 0.31 V
        nothing sets the level.
      - serious
      - The cmfb senses with a wide PMOS pair in weak inversion (Vsg about 0.45 V),
        its tail fed from a local 1 uA/um PMOS diode.
-     - Row loop_pm at every corner (the biquads' loops 58.8 to 82.7 degrees, S1's
-       loop 46.9 to 65.0 degrees, pending) and row startup (met at every corner). The DC chart lists the cmfb devices at every
+     - Row loop_pm at every corner (71.2 degrees at worst at tt, ss_cold and ss_hot;
+       at ff_cold the biquads' loops cross again near 35 MHz with the drawn sec4,
+       pending) and row startup (met at every corner). The DC chart lists the cmfb devices at every
        corner.
    * - R16
      - The constant-gm current spans 2.05 times over the corners, so followers
@@ -167,7 +175,7 @@ tt unless a corner is named.
      - Followers, B2, the output stage and every headroom-setting sink take a flat
        current from ibias (lines vbl, ibias and vbfp). Only the common-gate
        branches and the node-2 sinks take the constant-gm current.
-     - Row power (18.9 mW at tt). ``make levels`` prints each branch current at the
+     - Row power (20.1 mW at tt). ``make levels`` prints each branch current at the
        five corners (B2 0.42 to 0.53 mA, S1's follower 0.64 to 0.75 mA).
    * - R17
      - NMOS switches at S1's RL midpoint see 0.31 V of Vgs and stay off.
@@ -175,8 +183,8 @@ tt unless a corner is named.
      - Every switch's type and end come from the level table. RL takes PMOS
        switches at the vrl end, and every other resistor NMOS switches at its low
        end.
-     - DC chart switch overdrive at every corner (S1's RL switches 0.13 to 0.17 V,
-       below 150 mV at ff_cold). Row passband_gain over the rtune sweep is printed
+     - DC chart switch overdrive at every corner (S1's RL switches 0.117 V at
+       ff_cold and 0.143 V at ss_cold, below 150 mV). Row passband_gain over the rtune sweep is printed
        by the trim bench.
    * - R18
      - The mismatch bench of T0 held each half's X node at the level of another
