@@ -359,4 +359,12 @@ loop crossing at 12.6 MHz, rising again above 0 dB near 28 MHz and crossing a th
 S4's cmfb output (four more 55 um units in sec4, drawn) the same deck crosses once, at
 7.1 MHz with 80 degrees. S2's loop in its own one-copy deck then crosses once at 30 MHz
 with 35 degrees, with a peak of +4 dB between 10 and 100 MHz, although S2 is not drawn;
-how the drawn S4 reaches S2's loop is not found yet, and the row stays pending.
+S2's loop gain in that deck is nearly flat between 10 and 30 MHz (+4.9 dB at 10 MHz,
++1.3 dB at 16 MHz, -0.7 dB at 25 MHz with the schematic sec4, where it crosses at 20 MHz
+with 68 degrees); with the extracted sec4 it reads +1.1 and +0.6 dB at 16 and 25 MHz and
+crosses at 30 MHz with 35 degrees, and tying the servo's sense to a fixed level moved
+this only to 41 degrees. So S2's own loop is marginal at ff_cold, and about 1 dB from the
+rest of the filter moves its crossing into the phase drop near S2's f0. The fix is to put
+the biquads' crossings well below that flat region (twice the capacitance on every cmfb
+output, or half the cmfb part of the node-1 loads); it was not made in this work, because
+no whole run could check it afterwards, and the row stays pending.
