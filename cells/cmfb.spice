@@ -15,13 +15,19 @@ xp2 e ref tail vdd sg13_lv_pmos w=40u l=0.5u ng=4
 xn1 da da vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 xn2 e da vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 
-* dominant pole on the amplifier output, 18 pF: a section's own response from its
+* dominant pole on the amplifier output: a section's own response from its
 * load current to its output rolls off twice near f0, so the loop must cross below 10 MHz
-* four units of 55 um, since one MIM plate may hold at most 5625 um2
+* 36 pF in eight units of 55 um, since one MIM plate may hold at most 5625 um2; with
+* 18 pF the biquads' loops crossed near 20 MHz at ff_cold, where their gain is nearly flat
+* up to 30 MHz, and crossed again with the drawn sec4 (6 to 35 degrees)
 xce1 e vss cap_cmim w=55u l=55u
 xce2 e vss cap_cmim w=55u l=55u
 xce3 e vss cap_cmim w=55u l=55u
 xce4 e vss cap_cmim w=55u l=55u
+xce5 e vss cap_cmim w=55u l=55u
+xce6 e vss cap_cmim w=55u l=55u
+xce7 e vss cap_cmim w=55u l=55u
+xce8 e vss cap_cmim w=55u l=55u
 
 * output current: a rise of the sensed level raises e and pulls more from ctl
 xn3 ctl e vss vss sg13_lv_nmos w=17.5u l=0.5u ng=2

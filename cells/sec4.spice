@@ -17,13 +17,6 @@ xc2n n2n ct0 ct1 ct2 vss capbank_s4c2
 * output common mode through the node-1 loads
 * more load current lowers the output, so the sensed level goes to the pair's diode side
 xcm cmp cmn vref e ctl ibias vdd vss cmfb
-* 18 pF more on the amplifier output, in four units: drawn, S4's node capacitance puts
-* its own common-mode peak near 35 MHz, where the loop crossed again with 7 degrees at
-* ff_cold; with it the loop crosses once near 7 MHz
-xce1 e vss cap_cmim w=55u l=55u
-xce2 e vss cap_cmim w=55u l=55u
-xce3 e vss cap_cmim w=55u l=55u
-xce4 e vss cap_cmim w=55u l=55u
 * node-1 loads: a constant-gm part for the common-gate current and six times the
 * cmfb output diode for R4's DC current, both small for node 1's capacitance;
 * the split keeps the cmfb loop gain low enough for its margin

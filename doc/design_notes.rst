@@ -356,8 +356,8 @@ The clean-clone CI run with the extracted sec4 read the biquads' cmfb loops at 6
 deck cut from that run's stability bench (S4's loop broken, extracted sec4) showed S4's own
 loop crossing at 12.6 MHz, rising again above 0 dB near 28 MHz and crossing a third time at
 35 MHz with 7 degrees: the drawn S4's common-mode response peaks there. With 18 pF more on
-S4's cmfb output (four more 55 um units in sec4, drawn) the same deck crosses once, at
-7.1 MHz with 80 degrees. S2's loop in its own one-copy deck then crosses once at 30 MHz
+S4's cmfb output (four more 55 um units, drawn) the same deck crosses once, at 7.1 MHz
+with 80 degrees. S2's loop in its own one-copy deck then crosses once at 30 MHz
 with 35 degrees, with a peak of +4 dB between 10 and 100 MHz, although S2 is not drawn;
 S2's loop gain in that deck is nearly flat between 10 and 30 MHz (+4.9 dB at 10 MHz,
 +1.3 dB at 16 MHz, -0.7 dB at 25 MHz with the schematic sec4, where it crosses at 20 MHz
@@ -366,5 +366,8 @@ crosses at 30 MHz with 35 degrees, and tying the servo's sense to a fixed level 
 this only to 41 degrees. So S2's own loop is marginal at ff_cold, and about 1 dB from the
 rest of the filter moves its crossing into the phase drop near S2's f0. The fix is to put
 the biquads' crossings well below that flat region (twice the capacitance on every cmfb
-output, or half the cmfb part of the node-1 loads); it was not made in this work, because
-no whole run could check it afterwards, and the row stays pending.
+output, or half the cmfb part of the node-1 loads). The cmfb cell now carries 36 pF
+(eight 55 um units), and sec4's own 18 pF was taken out again, so S4 keeps 36 pF. In the
+one-copy decks at ff_cold with the extracted sec4, S2's loop then crosses once at 7.9 MHz
+with 80.5 degrees and S3's at 7.9 MHz with 74.3 degrees, and their gain stays 2.2 and
+2.7 dB under 0 dB between 10 and 100 MHz; the gain margin at that peak is small.

@@ -164,9 +164,10 @@ named bench on the schematic; at tt unless a corner is named.
      - serious
      - The cmfb senses with a wide PMOS pair in weak inversion (Vsg about 0.45 V),
        its tail fed from a local 1 uA/um PMOS diode.
-     - Row loop_pm at every corner (71.2 degrees at worst at tt, ss_cold and ss_hot;
-       at ff_cold the biquads' loops cross again near 35 MHz with the drawn sec4,
-       pending) and row startup (met at every corner). The DC chart lists the cmfb devices at every
+     - Row loop_pm at every corner (71.2 degrees at worst at tt, ss_cold and ss_hot
+       in the run at 5884e1c; at ff_cold the biquads' loops crossed again near 35 MHz
+       with the drawn sec4 and 18 pF on each cmfb output, which is now 36 pF; see the
+       closing note for the run after it) and row startup (met at every corner). The DC chart lists the cmfb devices at every
        corner.
    * - R16
      - The constant-gm current spans 2.05 times over the corners, so followers

@@ -369,7 +369,7 @@ ROWS = [
     # C2 at node 2; C2's halves swap sides, so each half's capacitors share the array's centre
     ('c', [('n', ('c', s, 'n2{h}', q)) for s, q in C2], [(None, ('s',))]),
     # the cmfb, far from the nodes: its NMOS, its PMOS (pair split A B B A) and its dominant-pole capacitor,
-    # four 55 um squares (one 110 um square is over MIM.g's 5625 um2), and four more of sec4's own
+    # eight 55 um squares (one square of the same area is over MIM.g's 5625 um2)
     ('n', [], [(None, d) for d in [('n', 2, 1, 1, 'dt', 'ibias', 'vss'),              # tail bias input
                                    ('n', 5, 0.5, 1, 'da', 'da', 'vss'),               # mirror diode
                                    ('n', 5, 0.5, 1, 'e', 'da', 'vss'),                # mirror output

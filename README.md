@@ -47,18 +47,18 @@ ss_hot (1.08 V, 85 C, wcs), ff_cold (1.32 V, -40 C, bcs).
 | noise (nV/rtHz) | at most 60 | noise | 131 | 140 | 180 | 99 | stretch, unmet |
 | sec4 vos (mV, `signoff/sec4.toml`) | within 3 | sec4_row | 0.00 | 0.00 | | 0.00 | met (extracted sec4 alone) |
 
-At ff_cold the biquads' cmfb loops crossed a second time near 35 MHz, from the drawn S4's
-own common-mode peak. After that run, S4 got 18 pF more on its cmfb output; a one-copy
-deck of the stability bench then reads S4's loop at 80 degrees at ff_cold, and S2's at
-35 degrees (design notes, common-mode loops with the drawn sec4). The second clean-clone
-run, after that change, is recorded in the closing note of this work.
+At ff_cold the biquads' cmfb loops crossed a second time near 35 MHz in that run, from
+the drawn S4's own common-mode peak, and S2's loop is nearly flat near 0 dB from 10 to
+30 MHz there. After that run every cmfb got 36 pF instead of 18 pF on its output (design
+notes, common-mode loops with the drawn sec4); the second clean-clone run, after that
+change, is recorded in the closing note of this work.
 
 The rows that are not met, and every part not built yet (the Verilog-A model and its
 fault), are listed with their reasons in `signoff/pending`. The clean-clone `.ci/run` at
 5884e1c, with an empty HOME, took 59 min 33 s of wall time on 8 cores (the stability
 bench, with six whole-filter copies that each hold the extracted sec4, takes about 16 min a
 corner, and the planted fault of R9 runs it again) and ended `SIGNOFF FAIL` only on
-loop_pm at ff_cold, which is now in the pending list; `signoff run signoff/sec4.toml` ended
+loop_pm at ff_cold, before the change above; `signoff run signoff/sec4.toml` ended
 `SIGNOFF PASS`. The level plan and its table at five corners are in `doc/levels.rst`; the
 crossings in `doc/crossings.rst`; the design failures met on the way, with the attempts on
 the unmet rows, in `doc/design_notes.rst`.
