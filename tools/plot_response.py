@@ -52,7 +52,9 @@ def main():
     bottom.set_ylabel("group delay (ns)")
     bottom.set_xlabel("frequency (MHz)")
     bottom.grid(True, which="both", alpha=0.3)
-    top.set_title(f"bench trim, corner tt, schematic netlist; fc {fc / 1e6:.1f} MHz", fontsize=9)
+    cells = (folder / "cells.spice").read_text()
+    netlist = "extracted sec4, other cells schematic" if "extracted by" in cells else "schematic netlist"
+    top.set_title(f"bench trim, corner tt, {netlist}; fc {fc / 1e6:.1f} MHz", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
     print(f"wrote {out}")
