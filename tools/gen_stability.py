@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Stability deck generators."""
 
+import collections
 import pathlib
 
 BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
@@ -8,19 +9,22 @@ BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
 # filter copies: (suffix, the loop that copy breaks)
 COPIES = [("a", "s1"), ("b", "s2"), ("c", "s3"), ("d", "s4"), ("e", "servo"), ("f", "outbuf")]
 
-# positive-feedback loops: (label, cell, instance, X node, output node, feed) in copy a;
-# a feed (bank, resistor, driving node) gives X its DC current through a copy of the
-# section's own resistor bank from the driving node's level; without one, the current
-# is taken from the instance's devices (S1, whose X node also carries the section's
-# sinks and the servo)
+# how a positive-feedback loop's X node gets its DC current: through a copy of the
+# section's own resistor bank from the driving node's level, or, for S1, whose X node also
+# carries the section's sinks and the servo, as the current taken from the instance's
+# devices, with the instance's X level
+Bank = collections.namedtuple("Bank", "cell resistor drive")
+Devices = collections.namedtuple("Devices", "instance x")
+
+# positive-feedback loops: (label, cell, output node, feed) in copy a
 PF_LOOPS = [
-    ("p1", "gm1pf", "xs1_a.xgp", "xp_a", "xs1_a.np", None),
-    ("p2", "gm1pf", "xs2_a.xhp.xg1", "xs2_a.x1p", "xs2_a.n1p", ("rbank_s2", "r1", "o1p_a")),
-    ("p3", "gm3pf", "xs2_a.xhp.xg3", "xs2_a.x3p", "xs2_a.n2p", ("rbank_s2", "r3", "xs2_a.b1p")),
-    ("p4", "gm1pf", "xs3_a.xhp.xg1", "xs3_a.x1p", "xs3_a.n1p", ("rbank_s3", "r1", "o2p_a")),
-    ("p5", "gm3pf", "xs3_a.xhp.xg3", "xs3_a.x3p", "xs3_a.n2p", ("rbank_s3", "r3", "xs3_a.b1p")),
-    ("p6", "gm1pf", "xs4_a.xhp.xg1", "xs4_a.x1p", "xs4_a.n1p", ("rbank_s4", "r1", "o3p_a")),
-    ("p7", "gm3pf", "xs4_a.xhp.xg3", "xs4_a.x3p", "xs4_a.n2p", ("rbank_s4", "r3", "xs4_a.b1p")),
+    ("p1", "gm1pf", "xs1_a.np", Devices("xs1_a.xgp", "xp_a")),
+    ("p2", "gm1pf", "xs2_a.n1p", Bank("rbank_s2", "r1", "o1p_a")),
+    ("p3", "gm3pf", "xs2_a.n2p", Bank("rbank_s2", "r3", "xs2_a.b1p")),
+    ("p4", "gm1pf", "xs3_a.n1p", Bank("rbank_s3", "r1", "o2p_a")),
+    ("p5", "gm3pf", "xs3_a.n2p", Bank("rbank_s3", "r3", "xs3_a.b1p")),
+    ("p6", "gm1pf", "xs4_a.n1p", Bank("rbank_s4", "r1", "o3p_a")),
+    ("p7", "gm3pf", "xs4_a.n2p", Bank("rbank_s4", "r3", "xs4_a.b1p")),
 ]
 
 # devices at a transconductor's X node: (sinks, common-gate sources)
@@ -98,17 +102,16 @@ def pf_copy(label, cell, feed):
     t = label
     lines = [f"* {label}: positive-feedback loop of a {cell}, X at AC ground with its filter current",
              f"cx{t} x_{t} 0 1u"]
-    if feed is None:
+    if isinstance(feed, Devices):
         lines += [f"ix{t} 0 x_{t} dc 0", f"rx{t} x_{t} h_{t} 10k", f"vx{t} h_{t} 0 0.2"]
     else:
-        bank, resistor, _ = feed
         # the other two resistors of the bank sit idle between equal levels
         ends = {"r4": ("u", "u"), "r1": ("u", "u"), "r3": ("u", "u")}
-        ends[resistor] = ("d", "x")
+        ends[feed.resistor] = ("d", "x")
         pins = " ".join(f"{end}_{t}" for r in ("r4", "r1", "r3") for end in ends[r])
         codes = " ".join(f"{c}_a" for c in ("rt0", "rt1", "rt2", "rtb0", "rtb1", "rtb2"))
         lines += [f"vd{t} d_{t} 0 0.3", f"vu{t} u_{t} 0 0.3",
-                  f"xr{t} {pins} {codes} vdd vss {bank}"]
+                  f"xr{t} {pins} {codes} vdd vss {feed.cell}"]
     lines += [f"vo{t} o_{t} 0 0.6",
               f"ib{t} vdd ibias_{t} 100u",
               f"xbias_{t} ibias_{t} vbn_{t} vbp_{t} vbx_{t} vbfp_{t} vbl_{t} vref_{t} vrl_{t} vdd vss bias",
@@ -241,15 +244,15 @@ def pf_peak():
 def pf_levels():
     """Each half's X feed and output level, from copy a."""
     levels = []
-    for label, cell, inst, x, out, feed in PF_LOOPS:
-        if feed is None:
+    for label, cell, out, feed in PF_LOOPS:
+        if isinstance(feed, Devices):
             sinks, sources = X_DEVICES[cell]
-            current = " + ".join(f"@n.{inst}.{d}.nsg13_lv_nmos[ids]" for d in sinks)
-            current += "".join(f" - @n.{inst}.{d}.nsg13_lv_nmos[ids]" for d in sources)
+            current = " + ".join(f"@n.{feed.instance}.{d}.nsg13_lv_nmos[ids]" for d in sinks)
+            current += "".join(f" - @n.{feed.instance}.{d}.nsg13_lv_nmos[ids]" for d in sources)
             levels += [f"let level = {current}", f"alter ix{label} dc = $&level",
-                       f"let level = v({x})", f"alter vx{label} dc = $&level"]
+                       f"let level = v({feed.x})", f"alter vx{label} dc = $&level"]
         else:
-            levels += [f"let level = v({feed[2]})", f"alter vd{label} dc = $&level"]
+            levels += [f"let level = v({feed.drive})", f"alter vd{label} dc = $&level"]
         levels += [f"let level = v({out})", f"alter vo{label} dc = $&level"]
     return levels
 
@@ -280,7 +283,7 @@ def pf_deck():
     lines += ["* supply, input common mode and reset codes"] + HEADER
     lines += filter_copy("a", "none")
     lines.append("")
-    for label, cell, *_, feed in PF_LOOPS:
+    for label, cell, _, feed in PF_LOOPS:
         lines += pf_copy(label, cell, feed) + [""]
     lines.append(PF_CONTROL.format(levels="\n".join(pf_levels()), guard="\n".join(pf_guard()), tv="\n".join(pf_tv()),
                                    shunt="\n".join(pf_shunt()), pf_peak=pf_peak()))
@@ -293,7 +296,7 @@ def main():
              + ["* supply, input common mode and reset codes"] + HEADER)
     for k, broken in COPIES:
         lines += filter_copy(k, broken) + [""]
-    for label, cell, *_, feed in PF_LOOPS:
+    for label, cell, _, feed in PF_LOOPS:
         lines += pf_copy(label, cell, feed) + [""]
     levels = pf_levels()
     tv, ti, shunt = [], [], []
