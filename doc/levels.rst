@@ -45,13 +45,15 @@ and the output loads in place. The full charts at the four locked corners are
 
 What the table shows that is still wrong:
 
-- The common-gate current of Gm1 falls to 68 to 84 uA at ss_cold against about 120 uA
-  of constant-gm current, 30 to 45 % short of the +/- 15 % the plan allows. R1 is
-  1.27 kohm (0.97 kohm in S4), and X1 sits 0.13 V under the section output at ss_cold,
-  so R1 carries about 110 uA against the 60 uA flat share of the X sink.
+- No replica of R1's DC current is built. Gm1's X sink has a flat 140 uA share, more than
+  R1's DC current at every corner (about 70 uA at tt and 105 uA at ss_cold), so the
+  common-gate current of Gm1 reads 107 to 127 uA at ss_cold, 262 to 279 uA at tt and 404
+  to 420 uA at ff_hot_low, against the constant-gm 122, 189 and 252 uA of Gm3's branch:
+  0.87 to 1.67 times, outside the +/- 15 % the plan allows. The flat share was raised
+  from 60 uA to keep Gm1 in class A at ss_cold (design notes).
 - B1's output sits at 0.16 V at ss_cold, 60 mV over its sink's Vdsat, because X3 falls
   to 0.16 V there.
 - The smallest margin of a conducting section device at rest is below the 50 mV rule at
   every corner except tt and ff_cold. At ss_cold it is S1's cmfb X sinks, which carry
-  166 uA there; at ss_hot and ff_hot_low it is the gate-node current source of a
+  148 uA there; at ss_hot and ff_hot_low it is the gate-node current source of a
   transconductor on the 10 uA/um constant-gm PMOS line.
