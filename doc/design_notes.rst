@@ -371,3 +371,15 @@ output, or half the cmfb part of the node-1 loads). The cmfb cell now carries 36
 one-copy decks at ff_cold with the extracted sec4, S2's loop then crosses once at 7.9 MHz
 with 80.5 degrees and S3's at 7.9 MHz with 74.3 degrees, and their gain stays 2.2 and
 2.7 dB under 0 dB between 10 and 100 MHz; the gain margin at that peak is small.
+
+Floating dummy resistors of the drawn sec4
+------------------------------------------
+
+In the clean-clone run at 1f54213 the stability bench (six whole-filter copies, each with the
+extracted sec4) did not finish within signoff's 30 minutes at tt, ss_cold and ff_cold; its
+log ends in ngspice's dynamic gmin stepping, after "singular matrix" warnings at nets of
+the extracted sec4 such as net_n6_1_205_73. Those nets are chains of rppd dummy pieces at
+the ends of the common-centroid resistor rows, drawn with both ends open, so they have no
+DC path. The run before, at 5884e1c, with four cmfb units fewer in the drawing, finished in
+16 to 21 minutes a corner. The fix is to tie each dummy's ends to vss in the layout script;
+it was found after the last run of this work and is not made.
