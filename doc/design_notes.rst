@@ -372,14 +372,15 @@ one-copy decks at ff_cold with the extracted sec4, S2's loop then crosses once a
 with 80.5 degrees and S3's at 7.9 MHz with 74.3 degrees, and their gain stays 2.2 and
 2.7 dB under 0 dB between 10 and 100 MHz; the gain margin at that peak is small.
 
-Floating dummy resistors of the drawn sec4
-------------------------------------------
+Stability bench time-out with the drawn sec4
+--------------------------------------------
 
 In the clean-clone run at 1f54213 the stability bench (six whole-filter copies, each with the
 extracted sec4) did not finish within signoff's 30 minutes at tt, ss_cold and ff_cold; its
-log ends in ngspice's dynamic gmin stepping, after "singular matrix" warnings at nets of
-the extracted sec4 such as net_n6_1_205_73. Those nets are chains of rppd dummy pieces at
-the ends of the common-centroid resistor rows, drawn with both ends open, so they have no
-DC path. The run before, at 5884e1c, with four cmfb units fewer in the drawing, finished in
-16 to 21 minutes a corner. The fix is to tie each dummy's ends to vss in the layout script;
-it was found after the last run of this work and is not made.
+log ends in ngspice's dynamic gmin stepping, after a "singular matrix" warning at a net of
+the extracted sec4 (net_n6_1_205_73, inside the chain of rppd pieces of one of R4's switched
+segments, which hangs from node 1 on a switch that is off at the reset code). The run
+before, at 5884e1c, with four cmfb units fewer in the drawing, finished in 16 to 21 minutes
+a corner. Why the operating point stalls now is not found; starting levels for more of the
+extracted nets, or a lighter stability bench (fewer whole-filter copies), are the next
+things to try.
