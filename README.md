@@ -50,8 +50,12 @@ ss_hot (1.08 V, 85 C, wcs), ff_cold (1.32 V, -40 C, bcs).
 At ff_cold the biquads' cmfb loops crossed a second time near 35 MHz in that run, from
 the drawn S4's own common-mode peak, and S2's loop is nearly flat near 0 dB from 10 to
 30 MHz there. After that run every cmfb got 36 pF instead of 18 pF on its output (design
-notes, common-mode loops with the drawn sec4); the second clean-clone run, after that
-change, is recorded in the closing note of this work.
+notes, common-mode loops with the drawn sec4). The clean-clone run after that change, at
+1f54213, ended `SIGNOFF ERROR` in its spec group: the stability bench did not finish
+within signoff's 30 minutes at tt, ss_cold and ff_cold (ss_hot read 83.2 degrees at
+worst), so loop_pm and pf_loop_gain have no figure at the last commit and stand in the
+pending list (design notes, stability bench time-out with the drawn sec4). Its other rows
+read as in the table to within 0.3 dB or 0.3 points (gd_ripple 7.29 % at ff_cold).
 
 The rows that are not met, and every part not built yet (the Verilog-A model and its
 fault), are listed with their reasons in `signoff/pending`. The clean-clone `.ci/run` at
