@@ -49,6 +49,8 @@ class Environment:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationError(f"{path}: no such file")
+        # cells that signoff's netlist already defines, such as a drawn section extracted
+        self.given = set(re.findall(r"^\.subckt\s+(\S+)", self.netlist.read_text(), flags=re.M | re.I))
         self.folder.mkdir(parents=True, exist_ok=True)
         self._spiceinit()
 
@@ -94,8 +96,7 @@ def simulate(env, name, title, body, control):
     """Write name.sp in the run folder, run ngspice, return its output."""
     lines = [f"* {title}", f".include {env.header}", f".include {env.netlist}"]
     # a drawn section comes extracted in signoff's netlist, and its schematic stays out
-    given = set(re.findall(r"^\.subckt\s+(\S+)", env.netlist.read_text(), flags=re.M | re.I))
-    lines += [f".include {ROOT / 'cells' / (cell + '.spice')}" for cell in COMPOSITE if cell not in given]
+    lines += [f".include {ROOT / 'cells' / (cell + '.spice')}" for cell in COMPOSITE if cell not in env.given]
     lines += [body, ".control", "set num_threads=1", control, ".endc", ".end", ""]
     deck = env.folder / f"{name}.sp"
     deck.write_text("\n".join(lines))
