@@ -7,6 +7,9 @@
 .include ../cells/sec4.spice
 
 * supply, input common mode and reset codes
+* KLU: the sparse solver takes minutes for each operating point of the extracted sec4
+.options klu
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 vcm cmi 0 0.6
@@ -27,7 +30,7 @@ xs1_a inp_a inn_a o1p_a o1n_a xp_a xn_a o1p_a o1n_a ct0_a ct1_a ct2_a rt0_a rt1_
 xs2_a o1p_a o1n_a o2p_a o2n_a o2p_a o2n_a ct0_a ct1_a ct2_a rt0_a rt1_a rt2_a rtb0_a rtb1_a rtb2_a ibias_a vbn_a vbp_a vbx_a vbl_a vref_a vrl_a vdd vss sec2
 xs3_a o2p_a o2n_a o3p_a o3n_a o3p_a o3n_a ct0_a ct1_a ct2_a rt0_a rt1_a rt2_a rtb0_a rtb1_a rtb2_a ibias_a vbn_a vbp_a vbx_a vbl_a vref_a vrl_a vdd vss sec3
 xs4_a o3p_a o3n_a o4p_a o4n_a o4p_a o4n_a ct0_a ct1_a ct2_a rt0_a rt1_a rt2_a rtb0_a rtb1_a rtb2_a ibias_a vbn_a vbp_a vbx_a vbl_a vref_a vrl_a vdd vss sec4
-.nodeset v(xs4_a.x1p)=0.2 v(xs4_a.n1p)=0.6 v(xs4_a.b1p)=0.26 v(xs4_a.x3p)=0.21 v(xs4_a.n2p)=0.69 v(xs4_a.g1p)=0.74 v(xs4_a.g3p)=0.74 v(xs4_a.x1n)=0.2 v(xs4_a.n1n)=0.6 v(xs4_a.b1n)=0.26 v(xs4_a.x3n)=0.21 v(xs4_a.n2n)=0.69 v(xs4_a.g1n)=0.74 v(xs4_a.g3n)=0.74
+.nodeset v(xs4_a.x1p)=0.2 v(xs4_a.n1p)=0.6 v(xs4_a.b1p)=0.26 v(xs4_a.x3p)=0.21 v(xs4_a.n2p)=0.69 v(o4p_a)=0.29 v(xs4_a.g1p)=0.74 v(xs4_a.g3p)=0.74 v(xs4_a.x1n)=0.2 v(xs4_a.n1n)=0.6 v(xs4_a.b1n)=0.26 v(xs4_a.x3n)=0.21 v(xs4_a.n2n)=0.69 v(o4n_a)=0.29 v(xs4_a.g1n)=0.74 v(xs4_a.g3n)=0.74 v(xs4_a.e)=0.3
 xob_a o4n_a o4p_a outp_a outn_a obcm_a obcm_a ibias_a vref_a vdd vss outbuf
 xsv_a outp_a outn_a xp_a xn_a vbp_a vdd vss servo
 clpa outp_a 0 1p
@@ -236,17 +239,7 @@ foreach k p1 p2 p3 p4 p5 p6 p7
   let ti = -i(vri$k)/i(vli$k)
   let tpf = -(tv*ti - 1)/(tv + ti + 2)
   let mg = mag(tpf)
-  let peak = 0
-  let n = length(mg)
-  let i = 0
-  while i < n
-    if f[i] >= 1e6
-      if mg[i] > peak
-        let peak = mg[i]
-      end
-    end
-    let i = i + 1
-  end
+  let peak = vecmax(mg*(f ge 1e6))
   echo "loop $k"
   echo "pf_loop_gain = $&peak"
 end

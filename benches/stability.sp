@@ -7,6 +7,9 @@
 .include ../cells/sec4.spice
 
 * supply, input common mode and reset codes
+* KLU: the sparse solver takes minutes for each operating point of the extracted sec4
+.options klu
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 vcm cmi 0 0.6
@@ -27,7 +30,7 @@ xs1_a inp_a inn_a o1p_a o1n_a xp_a xn_a cmp_a cmn_a ct0_a ct1_a ct2_a rt0_a rt1_
 xs2_a o1p_a o1n_a o2p_a o2n_a o2p_a o2n_a ct0_a ct1_a ct2_a rt0_a rt1_a rt2_a rtb0_a rtb1_a rtb2_a ibias_a vbn_a vbp_a vbx_a vbl_a vref_a vrl_a vdd vss sec2
 xs3_a o2p_a o2n_a o3p_a o3n_a o3p_a o3n_a ct0_a ct1_a ct2_a rt0_a rt1_a rt2_a rtb0_a rtb1_a rtb2_a ibias_a vbn_a vbp_a vbx_a vbl_a vref_a vrl_a vdd vss sec3
 xs4_a o3p_a o3n_a o4p_a o4n_a o4p_a o4n_a ct0_a ct1_a ct2_a rt0_a rt1_a rt2_a rtb0_a rtb1_a rtb2_a ibias_a vbn_a vbp_a vbx_a vbl_a vref_a vrl_a vdd vss sec4
-.nodeset v(xs4_a.x1p)=0.2 v(xs4_a.n1p)=0.6 v(xs4_a.b1p)=0.26 v(xs4_a.x3p)=0.21 v(xs4_a.n2p)=0.69 v(xs4_a.g1p)=0.74 v(xs4_a.g3p)=0.74 v(xs4_a.x1n)=0.2 v(xs4_a.n1n)=0.6 v(xs4_a.b1n)=0.26 v(xs4_a.x3n)=0.21 v(xs4_a.n2n)=0.69 v(xs4_a.g1n)=0.74 v(xs4_a.g3n)=0.74
+.nodeset v(xs4_a.x1p)=0.2 v(xs4_a.n1p)=0.6 v(xs4_a.b1p)=0.26 v(xs4_a.x3p)=0.21 v(xs4_a.n2p)=0.69 v(o4p_a)=0.29 v(xs4_a.g1p)=0.74 v(xs4_a.g3p)=0.74 v(xs4_a.x1n)=0.2 v(xs4_a.n1n)=0.6 v(xs4_a.b1n)=0.26 v(xs4_a.x3n)=0.21 v(xs4_a.n2n)=0.69 v(o4n_a)=0.29 v(xs4_a.g1n)=0.74 v(xs4_a.g3n)=0.74 v(xs4_a.e)=0.3
 xob_a o4n_a o4p_a outp_a outn_a obcm_a obcm_a ibias_a vref_a vdd vss outbuf
 xsv_a outp_a outn_a xp_a xn_a vbp_a vdd vss servo
 clpa outp_a 0 1p
@@ -52,7 +55,7 @@ xs1_b inp_b inn_b o1p_b o1n_b xp_b xn_b o1p_b o1n_b ct0_b ct1_b ct2_b rt0_b rt1_
 xs2_b o1p_b o1n_b o2p_b o2n_b cmp_b cmn_b ct0_b ct1_b ct2_b rt0_b rt1_b rt2_b rtb0_b rtb1_b rtb2_b ibias_b vbn_b vbp_b vbx_b vbl_b vref_b vrl_b vdd vss sec2
 xs3_b o2p_b o2n_b o3p_b o3n_b o3p_b o3n_b ct0_b ct1_b ct2_b rt0_b rt1_b rt2_b rtb0_b rtb1_b rtb2_b ibias_b vbn_b vbp_b vbx_b vbl_b vref_b vrl_b vdd vss sec3
 xs4_b o3p_b o3n_b o4p_b o4n_b o4p_b o4n_b ct0_b ct1_b ct2_b rt0_b rt1_b rt2_b rtb0_b rtb1_b rtb2_b ibias_b vbn_b vbp_b vbx_b vbl_b vref_b vrl_b vdd vss sec4
-.nodeset v(xs4_b.x1p)=0.2 v(xs4_b.n1p)=0.6 v(xs4_b.b1p)=0.26 v(xs4_b.x3p)=0.21 v(xs4_b.n2p)=0.69 v(xs4_b.g1p)=0.74 v(xs4_b.g3p)=0.74 v(xs4_b.x1n)=0.2 v(xs4_b.n1n)=0.6 v(xs4_b.b1n)=0.26 v(xs4_b.x3n)=0.21 v(xs4_b.n2n)=0.69 v(xs4_b.g1n)=0.74 v(xs4_b.g3n)=0.74
+.nodeset v(xs4_b.x1p)=0.2 v(xs4_b.n1p)=0.6 v(xs4_b.b1p)=0.26 v(xs4_b.x3p)=0.21 v(xs4_b.n2p)=0.69 v(o4p_b)=0.29 v(xs4_b.g1p)=0.74 v(xs4_b.g3p)=0.74 v(xs4_b.x1n)=0.2 v(xs4_b.n1n)=0.6 v(xs4_b.b1n)=0.26 v(xs4_b.x3n)=0.21 v(xs4_b.n2n)=0.69 v(o4n_b)=0.29 v(xs4_b.g1n)=0.74 v(xs4_b.g3n)=0.74 v(xs4_b.e)=0.3
 xob_b o4n_b o4p_b outp_b outn_b obcm_b obcm_b ibias_b vref_b vdd vss outbuf
 xsv_b outp_b outn_b xp_b xn_b vbp_b vdd vss servo
 clpb outp_b 0 1p
@@ -77,7 +80,7 @@ xs1_c inp_c inn_c o1p_c o1n_c xp_c xn_c o1p_c o1n_c ct0_c ct1_c ct2_c rt0_c rt1_
 xs2_c o1p_c o1n_c o2p_c o2n_c o2p_c o2n_c ct0_c ct1_c ct2_c rt0_c rt1_c rt2_c rtb0_c rtb1_c rtb2_c ibias_c vbn_c vbp_c vbx_c vbl_c vref_c vrl_c vdd vss sec2
 xs3_c o2p_c o2n_c o3p_c o3n_c cmp_c cmn_c ct0_c ct1_c ct2_c rt0_c rt1_c rt2_c rtb0_c rtb1_c rtb2_c ibias_c vbn_c vbp_c vbx_c vbl_c vref_c vrl_c vdd vss sec3
 xs4_c o3p_c o3n_c o4p_c o4n_c o4p_c o4n_c ct0_c ct1_c ct2_c rt0_c rt1_c rt2_c rtb0_c rtb1_c rtb2_c ibias_c vbn_c vbp_c vbx_c vbl_c vref_c vrl_c vdd vss sec4
-.nodeset v(xs4_c.x1p)=0.2 v(xs4_c.n1p)=0.6 v(xs4_c.b1p)=0.26 v(xs4_c.x3p)=0.21 v(xs4_c.n2p)=0.69 v(xs4_c.g1p)=0.74 v(xs4_c.g3p)=0.74 v(xs4_c.x1n)=0.2 v(xs4_c.n1n)=0.6 v(xs4_c.b1n)=0.26 v(xs4_c.x3n)=0.21 v(xs4_c.n2n)=0.69 v(xs4_c.g1n)=0.74 v(xs4_c.g3n)=0.74
+.nodeset v(xs4_c.x1p)=0.2 v(xs4_c.n1p)=0.6 v(xs4_c.b1p)=0.26 v(xs4_c.x3p)=0.21 v(xs4_c.n2p)=0.69 v(o4p_c)=0.29 v(xs4_c.g1p)=0.74 v(xs4_c.g3p)=0.74 v(xs4_c.x1n)=0.2 v(xs4_c.n1n)=0.6 v(xs4_c.b1n)=0.26 v(xs4_c.x3n)=0.21 v(xs4_c.n2n)=0.69 v(o4n_c)=0.29 v(xs4_c.g1n)=0.74 v(xs4_c.g3n)=0.74 v(xs4_c.e)=0.3
 xob_c o4n_c o4p_c outp_c outn_c obcm_c obcm_c ibias_c vref_c vdd vss outbuf
 xsv_c outp_c outn_c xp_c xn_c vbp_c vdd vss servo
 clpc outp_c 0 1p
@@ -102,7 +105,7 @@ xs1_d inp_d inn_d o1p_d o1n_d xp_d xn_d o1p_d o1n_d ct0_d ct1_d ct2_d rt0_d rt1_
 xs2_d o1p_d o1n_d o2p_d o2n_d o2p_d o2n_d ct0_d ct1_d ct2_d rt0_d rt1_d rt2_d rtb0_d rtb1_d rtb2_d ibias_d vbn_d vbp_d vbx_d vbl_d vref_d vrl_d vdd vss sec2
 xs3_d o2p_d o2n_d o3p_d o3n_d o3p_d o3n_d ct0_d ct1_d ct2_d rt0_d rt1_d rt2_d rtb0_d rtb1_d rtb2_d ibias_d vbn_d vbp_d vbx_d vbl_d vref_d vrl_d vdd vss sec3
 xs4_d o3p_d o3n_d o4p_d o4n_d cmp_d cmn_d ct0_d ct1_d ct2_d rt0_d rt1_d rt2_d rtb0_d rtb1_d rtb2_d ibias_d vbn_d vbp_d vbx_d vbl_d vref_d vrl_d vdd vss sec4
-.nodeset v(xs4_d.x1p)=0.2 v(xs4_d.n1p)=0.6 v(xs4_d.b1p)=0.26 v(xs4_d.x3p)=0.21 v(xs4_d.n2p)=0.69 v(xs4_d.g1p)=0.74 v(xs4_d.g3p)=0.74 v(xs4_d.x1n)=0.2 v(xs4_d.n1n)=0.6 v(xs4_d.b1n)=0.26 v(xs4_d.x3n)=0.21 v(xs4_d.n2n)=0.69 v(xs4_d.g1n)=0.74 v(xs4_d.g3n)=0.74
+.nodeset v(xs4_d.x1p)=0.2 v(xs4_d.n1p)=0.6 v(xs4_d.b1p)=0.26 v(xs4_d.x3p)=0.21 v(xs4_d.n2p)=0.69 v(o4p_d)=0.29 v(xs4_d.g1p)=0.74 v(xs4_d.g3p)=0.74 v(xs4_d.x1n)=0.2 v(xs4_d.n1n)=0.6 v(xs4_d.b1n)=0.26 v(xs4_d.x3n)=0.21 v(xs4_d.n2n)=0.69 v(o4n_d)=0.29 v(xs4_d.g1n)=0.74 v(xs4_d.g3n)=0.74 v(xs4_d.e)=0.3
 xob_d o4n_d o4p_d outp_d outn_d obcm_d obcm_d ibias_d vref_d vdd vss outbuf
 xsv_d outp_d outn_d xp_d xn_d vbp_d vdd vss servo
 clpd outp_d 0 1p
@@ -127,7 +130,7 @@ xs1_e inp_e inn_e o1p_e o1n_e xp_e xn_e o1p_e o1n_e ct0_e ct1_e ct2_e rt0_e rt1_
 xs2_e o1p_e o1n_e o2p_e o2n_e o2p_e o2n_e ct0_e ct1_e ct2_e rt0_e rt1_e rt2_e rtb0_e rtb1_e rtb2_e ibias_e vbn_e vbp_e vbx_e vbl_e vref_e vrl_e vdd vss sec2
 xs3_e o2p_e o2n_e o3p_e o3n_e o3p_e o3n_e ct0_e ct1_e ct2_e rt0_e rt1_e rt2_e rtb0_e rtb1_e rtb2_e ibias_e vbn_e vbp_e vbx_e vbl_e vref_e vrl_e vdd vss sec3
 xs4_e o3p_e o3n_e o4p_e o4n_e o4p_e o4n_e ct0_e ct1_e ct2_e rt0_e rt1_e rt2_e rtb0_e rtb1_e rtb2_e ibias_e vbn_e vbp_e vbx_e vbl_e vref_e vrl_e vdd vss sec4
-.nodeset v(xs4_e.x1p)=0.2 v(xs4_e.n1p)=0.6 v(xs4_e.b1p)=0.26 v(xs4_e.x3p)=0.21 v(xs4_e.n2p)=0.69 v(xs4_e.g1p)=0.74 v(xs4_e.g3p)=0.74 v(xs4_e.x1n)=0.2 v(xs4_e.n1n)=0.6 v(xs4_e.b1n)=0.26 v(xs4_e.x3n)=0.21 v(xs4_e.n2n)=0.69 v(xs4_e.g1n)=0.74 v(xs4_e.g3n)=0.74
+.nodeset v(xs4_e.x1p)=0.2 v(xs4_e.n1p)=0.6 v(xs4_e.b1p)=0.26 v(xs4_e.x3p)=0.21 v(xs4_e.n2p)=0.69 v(o4p_e)=0.29 v(xs4_e.g1p)=0.74 v(xs4_e.g3p)=0.74 v(xs4_e.x1n)=0.2 v(xs4_e.n1n)=0.6 v(xs4_e.b1n)=0.26 v(xs4_e.x3n)=0.21 v(xs4_e.n2n)=0.69 v(o4n_e)=0.29 v(xs4_e.g1n)=0.74 v(xs4_e.g3n)=0.74 v(xs4_e.e)=0.3
 xob_e o4n_e o4p_e outp_e outn_e obcm_e obcm_e ibias_e vref_e vdd vss outbuf
 xsv_e sp_e sn_e xp_e xn_e vbp_e vdd vss servo
 clpe outp_e 0 1p
@@ -152,7 +155,7 @@ xs1_f inp_f inn_f o1p_f o1n_f xp_f xn_f o1p_f o1n_f ct0_f ct1_f ct2_f rt0_f rt1_
 xs2_f o1p_f o1n_f o2p_f o2n_f o2p_f o2n_f ct0_f ct1_f ct2_f rt0_f rt1_f rt2_f rtb0_f rtb1_f rtb2_f ibias_f vbn_f vbp_f vbx_f vbl_f vref_f vrl_f vdd vss sec2
 xs3_f o2p_f o2n_f o3p_f o3n_f o3p_f o3n_f ct0_f ct1_f ct2_f rt0_f rt1_f rt2_f rtb0_f rtb1_f rtb2_f ibias_f vbn_f vbp_f vbx_f vbl_f vref_f vrl_f vdd vss sec3
 xs4_f o3p_f o3n_f o4p_f o4n_f o4p_f o4n_f ct0_f ct1_f ct2_f rt0_f rt1_f rt2_f rtb0_f rtb1_f rtb2_f ibias_f vbn_f vbp_f vbx_f vbl_f vref_f vrl_f vdd vss sec4
-.nodeset v(xs4_f.x1p)=0.2 v(xs4_f.n1p)=0.6 v(xs4_f.b1p)=0.26 v(xs4_f.x3p)=0.21 v(xs4_f.n2p)=0.69 v(xs4_f.g1p)=0.74 v(xs4_f.g3p)=0.74 v(xs4_f.x1n)=0.2 v(xs4_f.n1n)=0.6 v(xs4_f.b1n)=0.26 v(xs4_f.x3n)=0.21 v(xs4_f.n2n)=0.69 v(xs4_f.g1n)=0.74 v(xs4_f.g3n)=0.74
+.nodeset v(xs4_f.x1p)=0.2 v(xs4_f.n1p)=0.6 v(xs4_f.b1p)=0.26 v(xs4_f.x3p)=0.21 v(xs4_f.n2p)=0.69 v(o4p_f)=0.29 v(xs4_f.g1p)=0.74 v(xs4_f.g3p)=0.74 v(xs4_f.x1n)=0.2 v(xs4_f.n1n)=0.6 v(xs4_f.b1n)=0.26 v(xs4_f.x3n)=0.21 v(xs4_f.n2n)=0.69 v(o4n_f)=0.29 v(xs4_f.g1n)=0.74 v(xs4_f.g3n)=0.74 v(xs4_f.e)=0.3
 xob_f o4n_f o4p_f outp_f outn_f cms_f cmr_f ibias_f vref_f vdd vss outbuf
 xsv_f outp_f outn_f xp_f xn_f vbp_f vdd vss servo
 clpf outp_f 0 1p
@@ -397,17 +400,7 @@ foreach k p1 p2 p3 p4 p5 p6 p7
   let ti = -i(vri$k)/i(vli$k)
   let tpf = -(tv*ti - 1)/(tv + ti + 2)
   let mg = mag(tpf)
-  let peak = 0
-  let n = length(mg)
-  let i = 0
-  while i < n
-    if f[i] >= 1e6
-      if mg[i] > peak
-        let peak = mg[i]
-      end
-    end
-    let i = i + 1
-  end
+  let peak = vecmax(mg*(f ge 1e6))
   echo "loop $k"
   echo "pf_loop_gain = $&peak"
 end
@@ -434,22 +427,15 @@ foreach k a b c d e f
   if ph[0] > 45
     let ph = ph - 360
   end
-  let pm = 1000
   let n = length(mg)
-  let i = 0
-  while i < n - 1
-    let j = i + 1
-    if (mg[i] - 1)*(mg[j] - 1) <= 0
-      if mg[i] <> mg[j]
-        let t = db(mg[i])/(db(mg[i]) - db(mg[j]))
-        let p = 180 + ph[i] + t*(ph[j] - ph[i])
-        if p < pm
-          let pm = p
-        end
-      end
-    end
-    let i = i + 1
-  end
+  let m0 = mg[0,n-2]
+  let m1 = mg[1,n-1]
+  let p0 = ph[0,n-2]
+  let p1 = ph[1,n-1]
+  let cross = ((m0 - 1)*(m1 - 1) le 0)*(m0 ne m1)
+  let t = db(m0)/(db(m0) - db(m1) + (m0 eq m1))
+  let p = 180 + p0 + t*(p1 - p0)
+  let pm = vecmin(p*cross + 1000*(1 - cross))
   if pm > 999
     let pm = 0
   end

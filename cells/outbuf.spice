@@ -38,6 +38,7 @@ xrb hn cms vss rppd w=0.5u l=40u
 * more capacitance on the amplifier output for the pins' loop
 xce e vss cap_cmim w=60u l=60u
 
-* starting levels for the operating point
-.nodeset v(outp)=0.58 v(outn)=0.58 v(hp)=0.29 v(hn)=0.29 v(cms)=0.29 v(cmr)=0.29
+* starting levels for the operating point; hp, hn and cms follow the pins through the
+* dividers, and ngspice's KLU solver takes no .nodeset on a node that only rppd touch
+.nodeset v(outp)=0.58 v(outn)=0.58 v(cmr)=0.29
 .ends outbuf

@@ -381,6 +381,29 @@ log ends in ngspice's dynamic gmin stepping, after a "singular matrix" warning a
 the extracted sec4 (net_n6_1_205_73, inside the chain of rppd pieces of one of R4's switched
 segments, which hangs from node 1 on a switch that is off at the reset code). The run
 before, at 5884e1c, with four cmfb units fewer in the drawing, finished in 16 to 21 minutes
-a corner. Why the operating point stalls now is not found; starting levels for more of the
-extracted nets, or a lighter stability bench (fewer whole-filter copies), are the next
-things to try.
+a corner. Why the operating point stalls was found in this order (operating-point-only copies
+of the tt deck, run by hand in ngspice):
+
+- The extracted sec4 is flat and carries none of its cells' .nodeset lines. The copies gave
+  S4's half nodes their levels, but not S4's outputs (bqhalf's ``out``) nor its cmfb's
+  ``e``. Without those two, the first Newton solve meets a singular matrix at a net that
+  only rppd pieces touch, and ngspice falls back to gmin stepping: 225 s for one operating
+  point of the six-copy deck with the sparse solver, and four operating points a run.
+- With those levels added, Newton converges directly, but each operating point still took
+  about 110 s: the extracted wiring capacitors make the sparse solver's factors fill in
+  (the deck has 25,448 unknowns). ngspice's KLU solver takes 8 to 16 s for the same
+  operating point and gives the same figures to the printed digit.
+- KLU refuses a .nodeset on a node that only rppd touch (the output stage's divider taps
+  hp, hn and cms). Those three levels follow the pins through the dividers, so the output
+  stage now sets only its pins and cmr.
+- The bench's measurement loops (a nutmeg ``while`` over 201 points for each of 13 loops)
+  took about 190 s of interpreter time; they are now whole-vector expressions.
+
+tools/gen_stability.py now takes S4's starting levels from the cells' own .nodeset lines,
+mapped through sec4's instances (one place instead of three), and writes ``.options klu``
+into the stability and pfloop decks. The stability bench at tt went from 17 min 15 s to
+1 min 17 s (signoff sim, one corner, this machine idle) with the same figures: loop_pm 79.5
+to 92.5 degrees, pf_loop_gain 0.50 to 0.57. At the four corners with the extracted sec4,
+loop_pm reads 74.0 degrees at worst (ff_cold, S3's cmfb) and pf_loop_gain 0.38 to 0.65; both
+rows are met. The top cell's .nodeset line (cells/reef_delay.spice) still lists S4's half
+nodes by hand, and the other benches keep the sparse solver (KLU breaks .noise).

@@ -30,11 +30,42 @@ PF_LOOPS = [
 # devices at a transconductor's X node: (sinks, common-gate sources)
 X_DEVICES = {"gm1pf": (("xm6", "xm7"), ("xm1", "xm2")), "gm3pf": (("xm6",), ("xm1",))}
 
-# starting levels of S4's half nodes, as in bqhalf
-S4_LEVELS = (("x1", 0.2), ("n1", 0.6), ("b1", 0.26), ("x3", 0.21), ("n2", 0.69), ("g1", 0.74), ("g3", 0.74))
+CELLS = BENCHES.parent / "cells"
 
 BIAS = "ibias vbn vbp vbx vbfp vbl vref vrl"
 CODES = "ct0 ct1 ct2 rt0 rt1 rt2 rtb0 rtb1 rtb2"
+
+
+def subckt(cell):
+    """A cell's port names and its body lines, from its netlist in cells/."""
+    lines = (CELLS / f"{cell}.spice").read_text().splitlines()
+    head = next(line for line in lines if line.startswith(f".subckt {cell} "))
+    return head.split()[2:], lines
+
+
+def s4_levels(ports, instance):
+    """S4's starting levels: the .nodeset lines of the cells that sec4 instantiates, named
+    through sec4's instances (ports: each sec4 port and the copy's net on it).
+
+    The drawn sec4 comes extracted, flat and without its cells' .nodeset lines; without
+    them ngspice meets a singular matrix and falls back to gmin stepping.
+    """
+    s4_ports, s4_lines = subckt("sec4")
+    levels = []
+    for line in s4_lines:
+        words = [w for w in line.split() if "=" not in w]
+        if not words or not words[0].startswith("x") or not (CELLS / f"{words[-1]}.spice").exists():
+            continue
+        cell_ports, cell_lines = subckt(words[-1])
+        nets = dict(zip(cell_ports, words[1:-1]))
+        for text in cell_lines:
+            if not text.startswith(".nodeset"):
+                continue
+            for item in text.split()[1:]:
+                node, level = item[2:].split(")=")
+                net = nets[node]
+                levels.append(f"v({ports[net] if net in s4_ports else f'{instance}.{net}'})={level}")
+    return levels
 
 
 def filter_copy(k, broken):
@@ -59,9 +90,8 @@ def filter_copy(k, broken):
         lines.append(f"xs{i}_{k} {n(f'o{i-1}p')} {n(f'o{i-1}n')} {n(f'o{i}p')} {n(f'o{i}n')} "
                      f"{sense[f's{i}'][0]} {sense[f's{i}'][1]} {codes} "
                      f"{section_bias} vdd vss sec{i}")
-    # the drawn sec4 comes extracted, without its cells' starting levels (as in reef_delay)
-    lines.append(".nodeset " + " ".join(f"v(xs4_{k}.{node}{h})={level}" for h in "pn"
-                                        for node, level in S4_LEVELS))
+    s4_nets = lines[-1].split()[1:-1]
+    lines.append(".nodeset " + " ".join(s4_levels(dict(zip(subckt("sec4")[0], s4_nets)), f"xs4_{k}")))
     outs = (n("sp"), n("sn")) if broken == "servo" else (n("outp"), n("outn"))
     cm = (n("cms"), n("cmr")) if broken == "outbuf" else (n("obcm"), n("obcm"))
     lines += [f"xob_{k} {n('o4n')} {n('o4p')} {n('outp')} {n('outn')} {cm[0]} {cm[1]} {n('ibias')} {n('vref')} "
@@ -129,17 +159,7 @@ foreach k {pf}
   let ti = -i(vri$k)/i(vli$k)
   let tpf = -(tv*ti - 1)/(tv + ti + 2)
   let mg = mag(tpf)
-  let peak = 0
-  let n = length(mg)
-  let i = 0
-  while i < n
-    if f[i] >= 1e6
-      if mg[i] > peak
-        let peak = mg[i]
-      end
-    end
-    let i = i + 1
-  end
+  let peak = vecmax(mg*(f ge 1e6))
   echo "loop $k"
   echo "pf_loop_gain = $&peak"
 end
@@ -183,22 +203,15 @@ foreach k {copies}
   if ph[0] > 45
     let ph = ph - 360
   end
-  let pm = 1000
   let n = length(mg)
-  let i = 0
-  while i < n - 1
-    let j = i + 1
-    if (mg[i] - 1)*(mg[j] - 1) <= 0
-      if mg[i] <> mg[j]
-        let t = db(mg[i])/(db(mg[i]) - db(mg[j]))
-        let p = 180 + ph[i] + t*(ph[j] - ph[i])
-        if p < pm
-          let pm = p
-        end
-      end
-    end
-    let i = i + 1
-  end
+  let m0 = mg[0,n-2]
+  let m1 = mg[1,n-1]
+  let p0 = ph[0,n-2]
+  let p1 = ph[1,n-1]
+  let cross = ((m0 - 1)*(m1 - 1) le 0)*(m0 ne m1)
+  let t = db(m0)/(db(m0) - db(m1) + (m0 eq m1))
+  let p = 180 + p0 + t*(p1 - p0)
+  let pm = vecmin(p*cross + 1000*(1 - cross))
   if pm > 999
     let pm = 0
   end
@@ -230,7 +243,8 @@ ac dec 20 1 10g
 .end
 """
 
-HEADER = ["vdd vdd 0 {vdd}", "vss vss 0 0", "vcm cmi 0 0.6",
+HEADER = ["* KLU: the sparse solver takes minutes for each operating point of the extracted sec4",
+          ".options klu", "", "vdd vdd 0 {vdd}", "vss vss 0 0", "vcm cmi 0 0.6",
           "vc2 ctune2 0 0", "vc1 ctune1 0 {vdd}", "vc0 ctune0 0 {vdd}",
           "vr2 rtune2 0 {vdd}", "vr1 rtune1 0 0", "vr0 rtune0 0 0", ""]
 INCLUDES = [".include ../cells/bqhalf.spice", ".include ../cells/sec1.spice", ".include ../cells/sec2.spice",
