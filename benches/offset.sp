@@ -1,5 +1,7 @@
 * offset: differential output offset with the input at common mode
 * inputs at 0.60 V common mode through 50 ohm a side, codes 3'b011 and 3'b100, 1 pF and 10 kohm loads
+* KLU: the sparse solver's factors fill in with the extracted sec4's wiring capacitors
+.options klu
 .include ../cells/bqhalf.spice
 .include ../cells/sec1.spice
 .include ../cells/sec2.spice

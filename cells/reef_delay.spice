@@ -22,8 +22,9 @@ xw4 vref vss cparasitic c=20f
 xw5 vbl vss cparasitic c=20f
 xw6 vrl vss cparasitic c=20f
 
-* starting levels of S4's nodes: the drawn sec4 is simulated extracted, without the
-* .nodeset lines of its cells, and without them ngspice can fall back to a transient
-* operating point that does not finish (trim bench, ff_cold, codes 111/111)
-.nodeset v(xs4.x1p)=0.2 v(xs4.n1p)=0.6 v(xs4.b1p)=0.26 v(xs4.x3p)=0.21 v(xs4.n2p)=0.69 v(xs4.g1p)=0.74 v(xs4.g3p)=0.74 v(xs4.x1n)=0.2 v(xs4.n1n)=0.6 v(xs4.b1n)=0.26 v(xs4.x3n)=0.21 v(xs4.n2n)=0.69 v(xs4.g1n)=0.74 v(xs4.g3n)=0.74
+* starting levels of S4's nodes, as its cells' .nodeset lines give them (the halves'
+* nodes and outputs, and the cmfb's e): the drawn sec4 is simulated extracted, without
+* them, and then ngspice meets a singular matrix and falls back to gmin stepping, or to a
+* transient operating point that does not finish (trim bench, ff_cold, codes 111/111)
+.nodeset v(xs4.x1p)=0.2 v(xs4.n1p)=0.6 v(xs4.b1p)=0.26 v(xs4.x3p)=0.21 v(xs4.n2p)=0.69 v(o4p)=0.29 v(xs4.g1p)=0.74 v(xs4.g3p)=0.74 v(xs4.x1n)=0.2 v(xs4.n1n)=0.6 v(xs4.b1n)=0.26 v(xs4.x3n)=0.21 v(xs4.n2n)=0.69 v(o4n)=0.29 v(xs4.g1n)=0.74 v(xs4.g3n)=0.74 v(xs4.e)=0.3
 .ends reef_delay

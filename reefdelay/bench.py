@@ -94,7 +94,8 @@ def testbench(env, ctune, rtune, source):
 
 def simulate(env, name, title, body, control):
     """Write name.sp in the run folder, run ngspice, return its output."""
-    lines = [f"* {title}", f".include {env.header}", f".include {env.netlist}"]
+    # KLU: the sparse solver's factors fill in with the extracted sec4's wiring capacitors
+    lines = [f"* {title}", f".include {env.header}", ".options klu", f".include {env.netlist}"]
     # a drawn section comes extracted in signoff's netlist, and its schematic stays out
     lines += [f".include {ROOT / 'cells' / (cell + '.spice')}" for cell in COMPOSITE if cell not in env.given]
     lines += [body, ".control", "set num_threads=1", control, ".endc", ".end", ""]
