@@ -405,5 +405,15 @@ into the stability and pfloop decks. The stability bench at tt went from 17 min 
 1 min 17 s (signoff sim, one corner, this machine idle) with the same figures: loop_pm 79.5
 to 92.5 degrees, pf_loop_gain 0.50 to 0.57. At the four corners with the extracted sec4,
 loop_pm reads 74.0 degrees at worst (ff_cold, S3's cmfb) and pf_loop_gain 0.38 to 0.65; both
-rows are met. The top cell's .nodeset line (cells/reef_delay.spice) still lists S4's half
-nodes by hand, and the other benches keep the sparse solver (KLU breaks .noise).
+rows are met. The top cell's .nodeset line (cells/reef_delay.spice) still lists S4's levels
+by hand; it now gives S4's outputs and cmfb level as well, and the trim, function, hd3,
+startup, power and offset benches use KLU too (the trim at ff_cold: 70 s, the same
+figures). The noise bench keeps the sparse solver, because KLU breaks .noise.
+
+One more finding from those hand runs, not followed up: with gmin stepping switched off
+(``.option gminsteps=0``, so that ngspice goes to source stepping) the same tt deck
+converged to a second operating point, with the outputs 55 mV apart (0.620 and 0.564 V),
+each section's outputs 28 to 30 mV apart in alternating sign, and the servo's reference
+``ref`` at 0.435 V against 0.396 V. The benches take the first solution; the startup bench,
+which powers the filter up in a transient, settles with its outputs matched at every corner.
+Whether the second solution is a state the circuit can hold was not checked.
