@@ -8,7 +8,7 @@ work on every corner, mismatch and the drawn sec4 found R18 to R24. The last col
 specification run by ``signoff``, a block bench (``make gm``, ``make sections``,
 ``make dcchart``), a unit test, or the entry of ``signoff/pending`` that holds it open.
 Row figures are from the whole clean-clone ``.ci/run`` (``signoff run
-signoff/reef_delay.toml``) at commit 5884e1c, where every row simulates the drawn sec4
+signoff/reef_delay.toml``) at commit abe019b, where every row simulates the drawn sec4
 extracted and the other blocks from their schematics; block-bench figures are from the
 named bench on the schematic; at tt unless a corner is named.
 
@@ -38,7 +38,7 @@ named bench on the schematic; at tt unless a corner is named.
      - serious
      - Gm1 has no fold. A continuous offset servo injects at S1's X nodes, with its
        corner at most 50 kHz.
-     - Row offset (30 samples), met with -7.1 to +7.1 mV at 3 sigma, and row
+     - Row offset (30 samples), met with -6.4 to +7.4 mV at 3 sigma, and row
        loop_pm, where the servo has 87.9 to 89.8 degrees over the corners.
    * - R3
      - Fold diode, common-gate device and sink do not stack in 1.08 V at ss_cold.
@@ -68,7 +68,7 @@ named bench on the schematic; at tt unless a corner is named.
      - R4's DC current (about 0.2 mA) is budgeted in the node-1 loads and in B2's
        sink. Gm1 branches carry 0.22 mA at tt. B2 carries 0.5 mA, below the
        0.7 mA of the plan, because a larger B2 adds too much capacitance to node 2.
-     - Row hd3, pending (-40.3 dBc at tt, -45.4 dBc at ff_cold, -27.2 dBc at
+     - Row hd3, pending (-40.1 dBc at tt, -45.2 dBc at ff_cold, -27.2 dBc at
        ss_cold). Block bench b2 (``make b2``): B2 carries 512 uA at tt and 499 uA at
        ss_cold, with gain 0.727 and 0.759, HD3 -60.4 and -63.4 dBc at +/- 140 mV, and
        109 and 93 ohm of output resistance.
@@ -77,7 +77,7 @@ named bench on the schematic; at tt unless a corner is named.
        margin.
      - serious
      - RL is built as two halves whose midpoint is held at a reference (vrl).
-     - Row loop_pm (cmfb of S1, loop a: 71.5 to 83.4 degrees over the corners) and
+     - Row loop_pm (cmfb of S1, loop a: 75.4 to 85.9 degrees over the corners) and
        row startup.
    * - R8
      - Q is 4 to 8 % high because B2's output resistance lets R4's current
@@ -87,7 +87,7 @@ named bench on the schematic; at tt unless a corner is named.
        holds this term and the others.
      - Block bench sections prints each section's fitted f0 and Q against
        design. Row gd_ripple: 4.76 % at tt and 3.64 % at ss_hot, but 6.47 % at ss_cold
-       and 7.52 % at ff_cold with the drawn sec4 (pending; R21).
+       and 7.29 % at ff_cold with the drawn sec4 (pending; R21).
    * - R9
      - The positive-feedback loop broken in circuit reads T0/(1 + gm R), so a T0
        of 1.2 would pass.
@@ -146,7 +146,7 @@ named bench on the schematic; at tt unless a corner is named.
        kohm at tt; 31.6, 24.8 and 36.5 kohm at ss_cold). Block bench hd3sec (``make
        hd3sec``) drives each section alone to 400 mVpp: S2 to S4 read -53.2, -52.5 and
        -49.5 dBc at tt and -45.3, -44.1 and -38.2 dBc at ss_cold, against -55 dBc
-       (pending biquad_hd3). Row hd3 at every corner (-40.3 dBc at tt). The 6 dB swing
+       (pending biquad_hd3). Row hd3 at every corner (-40.1 dBc at tt). The 6 dB swing
        reduction is not built.
    * - R14
      - A section output reference that follows vdd moves the output from 0.31 V to
@@ -157,18 +157,17 @@ named bench on the schematic; at tt unless a corner is named.
        to twice vref.
      - ``make levels``: section outputs 0.26 to 0.30 V and pins 0.55 to 0.60 V over
        the five corners of the level plan. Row startup checks the pins' 0.45 to
-       0.75 V window (met at every corner, 9.9 to 11.6 us for the 10 us ramp).
+       0.75 V window (met at every corner, 9.99 to 10.9 us for the 10 us ramp).
    * - R15
      - An NMOS cmfb pair needs 0.58 V of input common mode at ss_cold, so at 0.31 V
        nothing sets the level.
      - serious
      - The cmfb senses with a wide PMOS pair in weak inversion (Vsg about 0.45 V),
        its tail fed from a local 1 uA/um PMOS diode.
-     - Row loop_pm at every corner (71.2 degrees at worst at tt, ss_cold and ss_hot
-       in the run at 5884e1c; at ff_cold the biquads' loops crossed again near 35 MHz
-       with the drawn sec4 and 18 pF on each cmfb output, which is now 36 pF; see the
-       closing note for the run after it) and row startup (met at every corner). The DC chart lists the cmfb devices at every
-       corner.
+     - Row loop_pm at every corner (74.0 degrees at worst, at ff_cold, with 36 pF on
+       each cmfb output; at 18 pF the biquads' loops crossed a second time near 35 MHz
+       at ff_cold with the drawn sec4) and row startup (met at every corner). The DC
+       chart lists the cmfb devices at every corner.
    * - R16
      - The constant-gm current spans 2.05 times over the corners, so followers
        sized at tt starve at ss_cold.
@@ -229,9 +228,13 @@ named bench on the schematic; at tt unless a corner is named.
        ngspice's operating point could fall to a transient fallback that did not
        finish (trim at ff_cold, codes 111/111).
      - serious
-     - Starting levels of S4's half nodes in the top cell and in the stability
-       benches' filter copies.
-     - Rows fc_error and gd_ripple at ff_cold (trim bench), which sweep every code.
+     - Starting levels of S4's half nodes, outputs and cmfb level in the top cell and
+       in the stability benches' filter copies (there taken from the cells' own
+       ``.nodeset`` lines). Without the outputs and the cmfb level the stability bench
+       still fell to gmin stepping and took more than signoff's 30 minutes a corner;
+       with them, and with ngspice's KLU solver, it takes 1 to 4 minutes.
+     - Rows fc_error and gd_ripple at ff_cold (trim bench), which sweep every code;
+       rows loop_pm and pf_loop_gain at every corner (stability bench).
    * - R23
      - The output stage's sinks at S4's outputs change their output conductance with
        S4's swing, which costs S4 about 4.5 dB of HD3 against ideal sinks.

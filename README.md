@@ -25,47 +25,38 @@ Revised level plan, with sec4 drawn (`tools/sec4_layout.py`) and simulated extra
 (capacitance only) in every row; the other blocks are simulated from their schematics
 (`cells/*.spice`, with estimated wire loads). Codes are chosen by the trim rule at each
 corner. Every figure was printed by the whole `signoff run signoff/reef_delay.toml` of the
-clean-clone `.ci/run` at commit 5884e1c, bench named in the table, except the ff_cold
-loop_pm note below. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives),
-ss_hot (1.08 V, 85 C, wcs), ff_cold (1.32 V, -40 C, bcs).
+clean-clone `.ci/run` at commit abe019b, bench named in the table. Corners: tt (1.2 V,
+27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 85 C, wcs), ff_cold (1.32 V,
+-40 C, bcs).
 
 | Row | Limit | Bench | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
-| function_tt (dB) | -1 to 1 | function | -0.07 | | | | met |
+| function_tt (dB) | -1 to 1 | function | -0.06 | | | | met |
 | function_stop (dB) | at least 40 | function | 61.1 | 66.7 | 58.4 | 56.3 | met |
 | fc_error (%) | within 5 | trim | -0.01 | -0.69 | -3.23 | +16.4 | missed at ff_cold |
 | fc_untrimmed (%) | reported | trim | +10.1 | +2.6 | -25.0 | +56.1 | stretch |
-| gd_ripple (%) | at most 5 | trim | 4.76 | 6.47 | 3.64 | 7.52 | missed at ss_cold, ff_cold |
+| gd_ripple (%) | at most 5 | trim | 4.76 | 6.47 | 3.64 | 7.29 | missed at ss_cold, ff_cold |
 | passband_gain (dB) | within 0.5 | trim | +0.09 | -3.83 | -3.07 | +2.17 | missed away from tt |
-| hd3 (dBc) | at most -42 | hd3 | -40.3 | -27.2 | -28.8 | -45.4 | missed but at ff_cold |
-| offset (mV, 3 sigma, 30 samples) | within 15 | offset | -7.1 to +7.1 | | | | met |
-| loop_pm (deg, worst loop) | at least 55 | stability | 71.2 | 72.0 | 76.6 | 6.3 | missed at ff_cold |
+| hd3 (dBc) | at most -42 | hd3 | -40.1 | -27.2 | -28.8 | -45.2 | missed but at ff_cold |
+| offset (mV, 3 sigma, 30 samples) | within 15 | offset | -6.4 to +7.4 | | | | met |
+| loop_pm (deg, worst loop) | at least 55 | stability | 79.5 | 77.8 | 83.2 | 74.0 | met |
 | pf_loop_gain | at most 0.8 | stability | 0.57 | 0.56 | 0.53 | 0.65 | met |
-| pf_loop_gain_mismatch (30 samples, project row) | at most 0.8 | pfloop | 0.62 | | | | met |
-| startup (us, 10 us ramp) | at most 20 | startup | 9.98 | 9.95 | 10.1 | 11.6 | met |
+| pf_loop_gain_mismatch (30 samples, project row) | at most 0.8 | pfloop | 0.63 | | | | met |
+| startup (us, 10 us ramp) | at most 20 | startup | 9.99 | 10.3 | 10.9 | 10.7 | met |
 | power (mW) | at most 24 | power | 20.1 | | | | met |
 | noise (nV/rtHz) | at most 60 | noise | 131 | 140 | 180 | 99 | stretch, unmet |
 | sec4 vos (mV, `signoff/sec4.toml`) | within 3 | sec4_row | 0.00 | 0.00 | | 0.00 | met (extracted sec4 alone) |
 
-At ff_cold the biquads' cmfb loops crossed a second time near 35 MHz in that run, from
-the drawn S4's own common-mode peak, and S2's loop is nearly flat near 0 dB from 10 to
-30 MHz there. After that run every cmfb got 36 pF instead of 18 pF on its output (design
-notes, common-mode loops with the drawn sec4). The clean-clone run after that change, at
-1f54213, ended `SIGNOFF ERROR` in its spec group: the stability bench did not finish
-within signoff's 30 minutes at tt, ss_cold and ff_cold (ss_hot read 83.2 degrees at
-worst), so loop_pm and pf_loop_gain have no figure at the last commit and stand in the
-pending list (design notes, stability bench time-out with the drawn sec4). Its other rows
-read as in the table to within 0.3 dB or 0.3 points (gd_ripple 7.29 % at ff_cold).
-
 The rows that are not met, and every part not built yet (the Verilog-A model and its
 fault), are listed with their reasons in `signoff/pending`. The clean-clone `.ci/run` at
-5884e1c, with an empty HOME, took 59 min 33 s of wall time on 8 cores (the stability
-bench, with six whole-filter copies that each hold the extracted sec4, takes about 16 min a
-corner, and the planted fault of R9 runs it again) and ended `SIGNOFF FAIL` only on
-loop_pm at ff_cold, before the change above; `signoff run signoff/sec4.toml` ended
-`SIGNOFF PASS`. The level plan and its table at five corners are in `doc/levels.rst`; the
-crossings in `doc/crossings.rst`; the design failures met on the way, with the attempts on
-the unmet rows, in `doc/design_notes.rst`.
+abe019b, with an empty HOME, took 15 min 37 s of wall time on 8 cores and ended
+`SIGNOFF OPEN` (every failure on the pending list; the planted fault of R9 caught);
+`signoff run signoff/sec4.toml` ended `SIGNOFF PASS`. The stability bench holds six
+whole-filter copies, each with the extracted sec4, and runs on ngspice's KLU solver: 1 to
+4 minutes a corner where the sparse solver took 16 minutes or more (design notes,
+stability bench time-out with the drawn sec4). The level plan and its table at five
+corners are in `doc/levels.rst`; the crossings in `doc/crossings.rst`; the design failures
+met on the way, with the attempts on the unmet rows, in `doc/design_notes.rst`.
 
 ![sec4 layout](doc/sec4_layout.png)
 
