@@ -417,3 +417,40 @@ each section's outputs 28 to 30 mV apart in alternating sign, and the servo's re
 ``ref`` at 0.435 V against 0.396 V. The benches take the first solution; the startup bench,
 which powers the filter up in a transient, settles with its outputs matched at every corner.
 Whether the second solution is a state the circuit can hold was not checked.
+
+The rtune sweep with the drawn sec4
+-----------------------------------
+
+The trim bench now prints each code's 1 MHz gain beside its fc, and the spread of that
+gain over the rtune sweep. With the extracted sec4 (``signoff sim
+signoff/reef_delay.toml trim --corner NAME``, at commit 1230602 plus this bench change),
+fc does not fall monotonically with rtune: it rises from code 011 to 100 at every corner
+(97.45 to 99.99 MHz at tt, 96.13 to 99.30 at ss_cold, 81.90 to 83.65 at ss_hot, 136.08 to
+141.93 at ff_cold), and bit 0 moves fc more than bit 1 (116.75, 107.22, 105.45 MHz for
+codes 000, 001, 010 at tt). With the schematic sec4 (``--schematic``, tt) the sweep falls
+in steps of 2.7 to 4.9 MHz, from 116.68 to 89.11 MHz.
+
+Cause: R4 runs from node 1 to the section output, and each of its switched branches has
+its switch at the output end, as the level table asks (R17). A branch that is off hangs
+from node 1 as an RC stub, so its capacitance, which the drawn sec4's wiring makes much
+larger than the rppd's own, moves onto node 1 when its bit turns off. The branches' lengths
+go as 4:2:1 from bit 0 to bit 2, against conductances of 1:2:4, so bit 0 moves the most
+capacitance for the least conductance. To check this, the 661 extracted wiring capacitors
+that touch the nets of S4's R4 branches were removed from a copy of the tt netlist and
+codes 010 to 101 at ctune 110 were rerun by hand in ngspice: fc read 102.43, 96.82, 95.70
+and 90.38 MHz, falling at every step (105.45, 97.45, 99.99 and 92.17 MHz with them). The
+smaller step at 011 to 100 that stays, also seen on the schematic, comes from the rppd's
+own capacitance in the same way.
+
+The gain over the rtune sweep spans 0.12 dB at tt, 1.06 dB at ss_cold, 0.18 dB at ss_hot
+and 0.27 dB at ff_cold (extracted sec4), against the 0.1 dB that the plan asks, and 0.14
+dB at tt on the schematic: rtune scales R1, R3 and R4 but not the common-gate devices'
+r_x in series with R1 (84 and 170 ohm for gm1pf at tt and ss_cold), so each biquad's gain
+moves with the code by about r_x/R1 of the code's share.
+
+Not fixed. A series string with shorting switches would leave no stub, but its 43 to 171
+ohm segments need switches of a few hundred um at a 3 % share, and a switch on node 1's
+end has no overdrive at ss_cold; the next step is to draw the branches' pieces so that
+little wiring couples them to node 1, and to give each bit's branch a capacitance in
+proportion to its conductance (unit branches). Both stand in signoff/pending
+(rtune_monotonic, rtune_gain_spread).

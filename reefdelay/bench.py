@@ -132,24 +132,32 @@ def ac_response(env, ctune, rtune, points_per_decade=100):
     return freq, vout / vin
 
 
-def corner_of(freq, response):
-    return measure.corner_frequency(freq, 20 * numpy.log10(numpy.abs(response)))
+def corner_and_gain(freq, response):
+    """fc and the gain at 1 MHz, dB."""
+    gain = 20 * numpy.log10(numpy.abs(response))
+    return measure.corner_frequency(freq, gain), measure.gain_at(freq, gain, 1e6)
 
 
 def trim(env, report=print):
-    """The trim rule: ctune nearest 100 MHz at the reset rtune, then rtune at that ctune."""
-    fc_ctune = {}
+    """The trim rule: ctune nearest 100 MHz at the reset rtune, then rtune at that ctune.
+
+    Each code's fc and 1 MHz gain are reported, so that both sweeps can be read."""
+    fc_ctune, gain_ctune = {}, {}
     for code in range(8):
-        fc_ctune[code] = corner_of(*ac_response(env, code, RTUNE_RESET))
-        report(f"* trim: ctune {code:03b} rtune {RTUNE_RESET:03b}: fc {fc_ctune[code] / 1e6:.2f} MHz")
+        fc_ctune[code], gain_ctune[code] = corner_and_gain(*ac_response(env, code, RTUNE_RESET))
+        report(f"* trim: ctune {code:03b} rtune {RTUNE_RESET:03b}: fc {fc_ctune[code] / 1e6:.2f} MHz,"
+               f" gain {gain_ctune[code]:.3f} dB")
     ctune = measure.nearest_code(list(fc_ctune), list(fc_ctune.values()), FC_TARGET)
-    fc_rtune = {}
+    fc_rtune, gain_rtune = {}, {}
     for code in range(8):
         if code == RTUNE_RESET:
-            fc_rtune[code] = fc_ctune[ctune]
+            fc_rtune[code], gain_rtune[code] = fc_ctune[ctune], gain_ctune[ctune]
             continue
-        fc_rtune[code] = corner_of(*ac_response(env, ctune, code))
-        report(f"* trim: ctune {ctune:03b} rtune {code:03b}: fc {fc_rtune[code] / 1e6:.2f} MHz")
+        fc_rtune[code], gain_rtune[code] = corner_and_gain(*ac_response(env, ctune, code))
+        report(f"* trim: ctune {ctune:03b} rtune {code:03b}: fc {fc_rtune[code] / 1e6:.2f} MHz,"
+               f" gain {gain_rtune[code]:.3f} dB")
+    spread = max(gain_rtune.values()) - min(gain_rtune.values())
+    report(f"* trim: gain over the rtune sweep at ctune {ctune:03b} spans {spread:.3f} dB")
     rtune = measure.nearest_code(list(fc_rtune), list(fc_rtune.values()), FC_TARGET)
     return {"ctune": ctune, "rtune": rtune, "fc": fc_rtune[rtune],
             "fc_untrimmed": fc_ctune[CTUNE_RESET]}
