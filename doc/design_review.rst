@@ -184,8 +184,10 @@ named bench on the schematic; at tt unless a corner is named.
        switches at the vrl end, and every other resistor NMOS switches at its low
        end.
      - DC chart switch overdrive at every corner (S1's RL switches 0.117 V at
-       ff_cold and 0.143 V at ss_cold, below 150 mV). Row passband_gain over the rtune sweep is printed
-       by the trim bench.
+       ff_cold and 0.143 V at ss_cold, below 150 mV). The trim bench prints fc and the
+       1 MHz gain of every ctune and rtune code; with the drawn sec4 fc rises from rtune
+       011 to 100 and the gain spans 0.12 to 1.06 dB over the rtune sweep (pending
+       rtune_monotonic and rtune_gain_spread).
    * - R18
      - The mismatch bench of T0 held each half's X node at the level of another
        instance with its own mismatch draw, and took the two injections from two
