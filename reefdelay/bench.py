@@ -176,10 +176,8 @@ def run_bench(main):
 def transient(env, name, title, ctune, rtune, tones, stop, step, window):
     """Differential input tones (frequency, peak amplitude) at the pins' source; returns the
     uniform records of the pin and output differences over the window (start, periods, f0, points)."""
-    parts = []
-    for index, (frequency, amplitude) in enumerate(tones):
-        parts.append((frequency, amplitude / 2))
     # each side carries half the differential amplitude, in opposite phase
+    parts = [(frequency, amplitude / 2) for frequency, amplitude in tones]
     expr_p = " + ".join(f"{a:.6g}*sin(2*pi*{f:.6g}*time)" for f, a in parts)
     source = "\n".join([
         "vcm cmi 0 0.6",
