@@ -18,8 +18,8 @@ CAPACITORS = {
 }
 
 # fixed part and binary units, as shares of the nominal value
-CAP_FIXED = 0.795
-CAP_UNITS = (0.068, 0.137, 0.273)
+CAP_FIXED = 0.592
+CAP_UNITS = (0.136, 0.272, 0.544)
 
 # resistor banks: each resistor is (name, ohm, switch kind); the switch sits at the
 # resistor's b end, chosen from the level table so that it keeps its overdrive
