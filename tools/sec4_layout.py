@@ -4,14 +4,17 @@ make layout runs: klayout -zz -rd out=build/gds/sec4.gds [-rd png=doc/sec4_layou
 with KLAYOUT_PATH pointing at the kit's klayout folder.
 
 Floorplan: rows of devices stacked bottom to top, each row mirrored about the centre line x = 0 with the
-halves swapped, so that every p-half shape has an n-half twin at -x. Devices bring their terminals to
-Metal2 bars over themselves, a Metal3 stub per net rises to the row's own Metal4 channel, and a net used
-in several rows climbs between its channels on a Metal5 spine near the centre line. The rows of node 1
-(C1, the common gate and B1, the PMOS loads, R4) and node 2 (the PMOS, R4, B2 and the cascode, C2) sit
-together with the nodes' devices nearest the centre line; resistors and capacitors turn their node ends to
-the channel; the nodes' tracks lie lowest in each channel with free tracks beside them and their spines
-next to vss at the centre line. The X sinks below and the cmfb above sit far out. Every wire is one
-straight rectangle.
+halves swapped, so that every p-half shape has an n-half twin at -x. Each integrating node has a cluster of
+rows of its own, with its devices nearest the centre line: node 2's at the bottom (C2, then the NMOS row
+with the cascode and B2, then the PMOS row with the fold), node 1's at the top (R4, then the PMOS row with
+the loads, the NMOS row with the common gate and B1, then C1), so that no spine passes a node's capacitor
+row but the cmfb's e (its capacitor rows lie on top). Each transconductor's gate-node devices sit in its
+node's rows; the cmfb, the X sinks and R1/R3 lie between the two clusters. Devices bring their terminals
+to Metal2 bars over themselves, a Metal3 stub per net rises to the row's own Metal4 channel, and a net
+used in several rows climbs between its channels on a Metal5 spine near the centre line. Resistors hang
+from their row's top line with their node ends up; the nodes' tracks lie lowest in each channel with free
+tracks beside them, the lower half alternating from channel to channel. Every wire is one straight
+rectangle.
 """
 import re
 
@@ -56,10 +59,10 @@ def via(layer, x, y):
 STUB = 700          # pitch of the Metal3 stubs in a device's slot
 GAP = 500           # space between slots
 BAR = 150           # half height of a Metal2 bar
-TRACK = 800         # pitch of the Metal4 tracks in a channel
+TRACK = 600         # pitch of the Metal4 tracks in a channel
 SPINE = 1000        # pitch of the Metal5 spines at the centre line
 NODE_PITCH = 2000   # wider pitch of the nodes' spines next to it
-NODES = ('n1', 'n2', 'b1', 'out')    # the high-impedance nodes: spaced tracks and spines
+NODES = ('n1', 'n2', 'b1', 'out')    # the high-impedance nodes, in the order of their spines out from the centre
 
 
 class Row:
@@ -75,6 +78,7 @@ class Row:
         self.top = y0
         self.stubs = []                 # (net, x, ylow) in the row's own coordinates
         self.flip = False
+        self.rtop = 0                   # length of the row's longest resistor bar, in um
 
     def slot(self, width, nets, bars):
         """Reserve a slot for a device of this width whose Metal2 bars (net -> list of y) need stubs."""
@@ -121,17 +125,19 @@ class Row:
         self.top = max(self.top, y0 + ws + 300)
 
     def res(self, w, l, a, b):
-        """One rppd bar, straight: Metal2 bars on its top (a), next to the channel, and bottom (b) contacts."""
+        """One rppd bar, straight and hung from the row's top line: Metal2 bars on its top (a), next to the
+        channel, and bottom (b) contacts."""
         x0 = self.x
         wn, ln = um(w), um(l)
-        pcell('rppd', x0 + 200, self.y0, w=f'{w}u', l=f'{l}u', b=0)
-        for y in (self.y0 - 280, self.y0 + ln + 280):
+        y0 = self.y0 + um(self.rtop) - ln
+        pcell('rppd', x0 + 200, y0, w=f'{w}u', l=f'{l}u', b=0)
+        for y in (y0 - 280, y0 + ln + 280):
             via('Via1', x0 + 200 + wn // 2, y)
         bars = {}
-        for n, y in ((b, self.y0 - 280), (a, self.y0 + ln + 280)):
+        for n, y in ((b, y0 - 280), (a, y0 + ln + 280)):
             bars.setdefault(n, []).append(y)
         self.slot(wn + 400, [a, b], bars)
-        self.top = max(self.top, self.y0 + ln + 700)
+        self.top = max(self.top, y0 + ln + 700)
 
     def cap(self, w, t, b):
         """One square cmim: a Metal5 tab and stack under its lower left corner for the bottom plate (b),
@@ -193,8 +199,8 @@ def pack(items, space):
 
 
 def channel(r, dx, spines):
-    """Metal4 tracks above a finished row, one per net, packed with each p net just under its n twin (a
-    node's two apart, with a free track between and above);
+    """Metal4 tracks above a finished row, one per net, packed with each net of one half just under its twin
+    (a node's two apart, with a free track below, between and above), the lower half alternating by row;
     returns the channel's top."""
     CUR[0] = top
     spans = {}
@@ -210,18 +216,19 @@ def channel(r, dx, spines):
         if t in spans:
             seen.add(t)
             lo2, hi2 = spans[t]
-            items.append(((n, t) if n < t else (t, n), min(lo, lo2), max(hi, hi2), 4 if n[:-1] in NODES else 2))
+            items.append(((n, t) if n < t else (t, n), min(lo, lo2), max(hi, hi2), 5 if n[:-1] in NODES else 2))
         else:
             items.append(((n,), lo, hi, 1))
     # the nodes' tracks lowest, nearest their devices
-    where, count = pack([t for t in items if t[3] == 4], 300)
-    rest, more = pack([t for t in items if t[3] != 4], 300)
+    where, count = pack([t for t in items if t[3] == 5], 300)
+    rest, more = pack([t for t in items if t[3] != 5], 300)
     where.update({key: k + count for key, k in rest.items()})
     count += more
     ych = r.top + 700
     level = {}
+    low = 'pn'[len(ROWCELLS) % 2]   # the half whose track lies lower alternates from channel to channel
     for key, k in where.items():
-        for j, n in enumerate(sorted(key, key=lambda m: m[-1] != 'p')):
+        for j, n in enumerate(sorted(key, key=lambda m: m[-1] != low)):
             level[n] = k + (2 * j + 1 if n[:-1] in NODES else j)    # a node's tracks with a free track above each
     for n, (lo, hi) in spans.items():
         yt = ych + 300 + level[n] * TRACK
@@ -325,53 +332,27 @@ C1, SW1 = capbank('capbank_s4c1')
 C2, SW2 = capbank('capbank_s4c2')
 DUMMY = [(None, ('r', 0.5, 12.0, 'vss', 'vss'))]    # shorted dummy bar at a resistor row's ends
 
-# each row: (kind, left half, centre); the right half is the left half mirrored. The nodes' rows sit
-# together (node 1: B1, C1, PMOS, R4; node 2: PMOS, R4, B2, C2) with their devices nearest the centre line;
-# the X sinks below and the cmfb above are far out, on low-impedance or static nets.
+# each row: (kind, left half, centre); the right half is the left half mirrored. Node 2's cluster is the
+# bottom of the stack (C2, then its NMOS and PMOS rows) and node 1's the top (R4, its PMOS and NMOS rows, then
+# C1), so that no spine passes a node's capacitor row but the cmfb's e; each node's devices sit nearest the
+# centre line of their rows, and the gate nodes' devices of each transconductor sit in its node's rows.
+CMFB_CAP = ('c', [(None, ('c', 55, 'e', 'vss'))], [(None, ('s',))])
 ROWS = [
-    # the X3 and node-2 sinks of Gm3 on one bias line
-    ('n', pair('n', 190, 1, 27, 's7{h}', 'vbx', 'vss') + pair('n', 238, 1, 34, 'x3{h}', 'vbx', 'vss'), []),
-    # Gm1's X sink and its flat share, under R1 which feeds X1
-    ('n', pair('n', 280, 1, 40, 'x1{h}', 'vbx', 'vss') + pair('n', 70, 0.5, 7, 'x1{h}', 'vbl', 'vss'), []),
-    # R1 from the input into X1 and R3 from B1 into X3 with their switches, under the common-gate row
-    ('r', DUMMY + [d for i, (w1, w3) in enumerate(zip(RB['r1'][1], RB['r3'][1]))
-                   for d in pair('n', w1, 0.13, 1, f'r1s{i}{{h}}', f'rtb{i}', 'x1{h}')
-                   + pair('n', w3, 0.13, 1, f'r3s{i}{{h}}', f'rtb{i}', 'x3{h}')]
-     + bank('r1', 'in{h}', 'x1{h}', RB['r1'][0][1:]) + bank('r3', 'b1{h}', 'x3{h}', RB['r3'][0][1:]),
-     base(*RB['r1'][0][0], 'in{h}', 'x1{h}') + base(*RB['r3'][0][0], 'b1{h}', 'x3{h}')),
-    # C1 at node 1, each half's units mirrored, just under node 1's devices
-    ('c', [('p', ('c', s, 'n1{h}', q)) for s, q in C1], [(None, ('s',))]),
-    # the common-gate devices and B1: node 1's drain and B1's gate nearest the centre line, then B1's sink;
-    # outside them Gm3's common gate, the replica, the gate diodes and C1's switches
-    ('n', [d for i, w in enumerate(SW1) for d in pair('n', w, 0.13, 1, f'q1{i}{{h}}', f'ct{i}', 'vss')]
-     + pair('n', 1.2, 0.13, 1, 'g1{h}', 'g1{h}', 'vss') + pair('n', 1.2, 0.13, 1, 'g3{h}', 'g3{h}', 'vss')
-     + pair('n', 3.5, 0.13, 1, 'd2{h}', 'g1{h}', 'x1{h}') + pair('n', 28, 0.13, 7, 'd1{h}', 'g3{h}', 'x3{h}')
-     + pair('n', 100, 0.5, 10, 'b1{h}', 'vbl', 'vss') + pair('n', 40, 0.5, 8, 'vdd', 'n1{h}', 'b1{h}')
-     + pair('n', 28, 0.13, 7, 'n1{h}', 'g1{h}', 'x1{h}'), []),
-    # PMOS: the node-1 loads nearest the centre line, then Gm3's fold output into node 2, the fold diode,
-    # the replica and gate-node sources; the load mirror diode and the cmfb output diode at the centre
-    ('p', pair('p', 2, 0.13, 1, 'd2{h}', 'd2{h}', 'vdd') + pair('p', 2, 0.13, 1, 'g1{h}', 'd2{h}', 'vdd')
-     + pair('p', 10, 1, 2, 'g1{h}', 'vbp', 'vdd') + pair('p', 10, 1, 2, 'g3{h}', 'vbp', 'vdd')
-     + pair('p', 5, 0.26, 1, 'g3{h}', 'd1{h}', 'vdd') + pair('p', 40, 0.26, 8, 'd1{h}', 'd1{h}', 'vdd')
-     + pair('p', 40, 0.26, 8, 'n2{h}', 'd1{h}', 'vdd')
-     + pair('p', 48, 0.5, 6, 'n1{h}', 'ctl', 'vdd') + pair('p', 80, 0.5, 8, 'n1{h}', 'dl', 'vdd'),
-     [(None, ('p', 14, 0.5, 2, 'dl', 'dl', 'vdd')),                          # node-1 load mirror diode
-      (None, ('p', 8, 0.5, 1, 'ctl', 'ctl', 'vdd'))]),                       # cmfb output diode
-    # R4 from node 1 to the output with its switches, and the cmfb's sensing pair from the outputs
-    ('r', DUMMY + branch(0.5, 40, 'cm{h}', 'cm')
-     + [d for i, w in enumerate(RB['r4'][1]) for d in pair('n', w, 0.13, 1, f'r4s{i}{{h}}', f'rtb{i}', 'out{h}')]
-     + bank('r4', 'n1{h}', 'out{h}', RB['r4'][0][1:]), base(*RB['r4'][0][0], 'n1{h}', 'out{h}')),
-    # B2 and its sink, the node-2 cascode, C2's switches; node 2's devices nearest the centre line
-    ('n', [d for i, w in enumerate(SW2) for d in pair('n', w, 0.13, 1, f'q2{i}{{h}}', f'ct{i}', 'vss')]
-     + pair('n', 335, 0.5, 34, 'out{h}', 'vbl', 'vss') + pair('n', 45, 1, 6, 'n2{h}', 'vrl', 's7{h}')
-     + pair('n', 150, 0.5, 15, 'vdd', 'n2{h}', 'out{h}'),
-     [(None, ('n', 8, 1, 2, 'dl', 'vbn', 'vss'))]),                          # node-1 load bias, constant-gm
     # C2 at node 2; C2's halves swap sides, so each half's capacitors share the array's centre
     ('c', [('n', ('c', s, 'n2{h}', q)) for s, q in C2], [(None, ('s',))]),
-    # the cmfb, far from the nodes: its NMOS, its PMOS (pair split A B B A) and its dominant-pole capacitor,
-    # eight 55 um squares (one square of the same area is over MIM.g's 5625 um2)
+    # node 2's NMOS: C2's switches, B2's sink, Gm3's common gate and gate diode, then the cascode into node 2
+    # and B2 with its gate on node 2 nearest the centre line
+    ('n', [d for i, w in enumerate(SW2) for d in pair('n', w, 0.13, 1, f'q2{i}{{h}}', f'ct{i}', 'vss')]
+     + pair('n', 335, 0.5, 34, 'out{h}', 'vbl', 'vss') + pair('n', 1.2, 0.13, 1, 'g3{h}', 'g3{h}', 'vss')
+     + pair('n', 28, 0.13, 7, 'd1{h}', 'g3{h}', 'x3{h}')
+     + pair('n', 45, 1, 6, 'n2{h}', 'vrl', 's7{h}') + pair('n', 150, 0.5, 15, 'vdd', 'n2{h}', 'out{h}'), []),
+    # node 2's PMOS: Gm3's gate-node source and feedback, the fold diode, then the fold output into node 2
+    ('p', pair('p', 10, 1, 2, 'g3{h}', 'vbp', 'vdd') + pair('p', 5, 0.26, 1, 'g3{h}', 'd1{h}', 'vdd')
+     + pair('p', 40, 0.26, 8, 'd1{h}', 'd1{h}', 'vdd') + pair('p', 40, 0.26, 8, 'n2{h}', 'd1{h}', 'vdd'), []),
+    # the cmfb: its NMOS with the node-1 load bias, and its PMOS (pair split A B B A)
     ('n', [], [(None, d) for d in [('n', 2, 1, 1, 'dt', 'ibias', 'vss'),              # tail bias input
                                    ('n', 5, 0.5, 1, 'da', 'da', 'vss'),               # mirror diode
+                                   ('n', 8, 1, 2, 'dl', 'vbn', 'vss'),                # node-1 load bias
                                    ('n', 5, 0.5, 1, 'e', 'da', 'vss'),                # mirror output
                                    ('n', 17.5, 0.5, 2, 'ctl', 'e', 'vss')]]),         # output current
     ('p', [], [(None, d) for d in [('p', 20, 1, 2, 'dt', 'dt', 'vdd'),                # tail mirror diode
@@ -380,10 +361,40 @@ ROWS = [
                                    ('p', 20, 0.5, 2, 'e', 'vref', 'tail'),
                                    ('p', 20, 0.5, 2, 'e', 'vref', 'tail'),
                                    ('p', 20, 0.5, 2, 'da', 'cm', 'tail')]]),
-    ('c', [(None, ('c', 55, 'e', 'vss'))], [(None, ('s',))]),
-    ('c', [(None, ('c', 55, 'e', 'vss'))], [(None, ('s',))]),
-    ('c', [(None, ('c', 55, 'e', 'vss'))], [(None, ('s',))]),
-    ('c', [(None, ('c', 55, 'e', 'vss'))], [(None, ('s',))]),
+    # the X3 and node-2 sinks of Gm3 on one bias line
+    ('n', pair('n', 190, 1, 27, 's7{h}', 'vbx', 'vss') + pair('n', 238, 1, 34, 'x3{h}', 'vbx', 'vss'), []),
+    # the cmfb's sensing pair, and R1 from the input into X1 and R3 from B1 into X3 with their switches,
+    # between the two X sinks
+    ('r', DUMMY + branch(0.5, 40, 'cm{h}', 'cm')
+     + [d for i, (w1, w3) in enumerate(zip(RB['r1'][1], RB['r3'][1]))
+                   for d in pair('n', w1, 0.13, 1, f'r1s{i}{{h}}', f'rtb{i}', 'x1{h}')
+                   + pair('n', w3, 0.13, 1, f'r3s{i}{{h}}', f'rtb{i}', 'x3{h}')]
+     + bank('r1', 'in{h}', 'x1{h}', RB['r1'][0][1:]) + bank('r3', 'b1{h}', 'x3{h}', RB['r3'][0][1:]),
+     base(*RB['r1'][0][0], 'in{h}', 'x1{h}') + base(*RB['r3'][0][0], 'b1{h}', 'x3{h}')),
+    # Gm1's X sink and its flat share, and B1's sink
+    ('n', pair('n', 100, 0.5, 10, 'b1{h}', 'vbl', 'vss') + pair('n', 280, 1, 40, 'x1{h}', 'vbx', 'vss')
+     + pair('n', 70, 0.5, 7, 'x1{h}', 'vbl', 'vss'), []),
+    # R4 from node 1 to the output with its switches, node 1's ends on top
+    ('r', DUMMY
+     + [d for i, w in enumerate(RB['r4'][1]) for d in pair('n', w, 0.13, 1, f'r4s{i}{{h}}', f'rtb{i}', 'out{h}')]
+     + bank('r4', 'n1{h}', 'out{h}', RB['r4'][0][1:]), base(*RB['r4'][0][0], 'n1{h}', 'out{h}')),
+    # node 1's PMOS: the load mirror and cmfb output diodes split to the row's ends, Gm1's replica and
+    # gate-node sources, then the node-1 loads nearest the centre line
+    ('p', [(None, ('p', 7, 0.5, 1, 'dl', 'dl', 'vdd')), (None, ('p', 4, 0.5, 1, 'ctl', 'ctl', 'vdd'))]
+     + pair('p', 2, 0.13, 1, 'd2{h}', 'd2{h}', 'vdd') + pair('p', 2, 0.13, 1, 'g1{h}', 'd2{h}', 'vdd')
+     + pair('p', 10, 1, 2, 'g1{h}', 'vbp', 'vdd')
+     + pair('p', 48, 0.5, 6, 'n1{h}', 'ctl', 'vdd') + pair('p', 80, 0.5, 8, 'n1{h}', 'dl', 'vdd'), []),
+    # node 1's NMOS: C1's switches, Gm1's gate diode and replica, then B1 with its gate on node 1
+    # and the common gate into node 1 nearest the centre line
+    ('n', [d for i, w in enumerate(SW1) for d in pair('n', w, 0.13, 1, f'q1{i}{{h}}', f'ct{i}', 'vss')]
+     + pair('n', 1.2, 0.13, 1, 'g1{h}', 'g1{h}', 'vss')
+     + pair('n', 3.5, 0.13, 1, 'd2{h}', 'g1{h}', 'x1{h}')
+     + pair('n', 40, 0.5, 8, 'vdd', 'n1{h}', 'b1{h}') + pair('n', 28, 0.13, 7, 'n1{h}', 'g1{h}', 'x1{h}'), []),
+    # C1 at node 1, each half's units mirrored, at the top of node 1's cluster
+    ('c', [('p', ('c', s, 'n1{h}', q)) for s, q in C1], [(None, ('s',))]),
+    # the cmfb's dominant-pole capacitor, eight 55 um squares (one square of the same area is over MIM.g's
+    # 5625 um2), on top, where only its own net passes node 1's capacitor row
+    CMFB_CAP, CMFB_CAP, CMFB_CAP, CMFB_CAP,
 ]
 PORTS = ['inp', 'inn', 'outp', 'outn', 'cmp', 'cmn', 'ct0', 'ct1', 'ct2', 'rt0', 'rt1', 'rt2', 'rtb0', 'rtb1',
          'rtb2', 'ibias', 'vbn', 'vbp', 'vbx', 'vbl', 'vref', 'vrl', 'vdd', 'vss']
@@ -412,10 +423,10 @@ def build(rows, ports):
     rows_of = {n: [i for i, t in enumerate(nets) if n in t] for n in multi}
     caps = [i for i, (kind, _, _) in enumerate(placed) if kind == 'c']
     passes = {n for n, rs in rows_of.items() if any(rs[0] < i <= rs[-1] for i in caps)}
-    nodes = [n for n in halves if n[:-1] in NODES]
+    nodes = sorted((n for n in halves if n[:-1] in NODES), key=lambda n: NODES.index(n[:-1]))
     others = [n for n in halves + shared if n not in nodes and n != 'vss']
     spines, x = {'vss': 0}, 0
-    for group, pitch in ((nodes, NODE_PITCH), ([n for n in others if n in passes], SPINE),
+    for group, pitch in (([n for n in others if n in passes], SPINE), (nodes, NODE_PITCH),
                          ([n for n in others if n not in passes], SPINE)):
         single = []
         for n in group:
@@ -430,6 +441,7 @@ def build(rows, ports):
     y = 0
     for i, (kind, slots, nright) in enumerate(placed):
         r = Row(y + 2600, kind)
+        r.rtop = max([d[2] for h, d in slots if d[0] == 'r'] + [0])
         # a row of capacitors leaves room for the spines that pass through it
         passing = [abs(x) for n, x in spines.items() if rows_of[n][0] < i <= rows_of[n][-1]]
         gap = 2 * (max(passing) + SPINE) if passing else 0
