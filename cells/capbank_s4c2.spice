@@ -1,17 +1,17 @@
 * capbank_s4c2: switched cmim bank, written by tools/gen_banks.py
 .subckt capbank_s4c2 top b0 b1 b2 vss
 * fixed part
-xc0 top vss cap_cmim w=3.66u l=3.66u
+xc0 top vss cap_cmim w=3.92u l=3.92u
 
-* unit 0, 4.8 fF
-xc1 top p0 cap_cmim w=1.73u l=1.73u
+* unit 0, 5.4 fF
+xc1 top p0 cap_cmim w=1.85u l=1.85u
 xs1 p0 b0 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 
-* unit 1, 9.5 fF
-xc2 top p1 cap_cmim w=2.47u l=2.47u
+* unit 1, 10.9 fF
+xc2 top p1 cap_cmim w=2.64u l=2.64u
 xs2 p1 b1 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 
-* unit 2, 19.0 fF
-xc3 top p2 cap_cmim w=3.51u l=3.51u
-xs3 p2 b2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+* unit 2, 21.8 fF
+xc3 top p2 cap_cmim w=3.76u l=3.76u
+xs3 p2 b2 vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1
 .ends capbank_s4c2

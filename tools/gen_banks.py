@@ -13,8 +13,8 @@ CAPACITORS = {
     "capbank_s2c2": 269.0,
     "capbank_s3c1": 134.0,
     "capbank_s3c2": 131.1,
-    "capbank_s4c1": 190.0,
-    "capbank_s4c2": 35.0,
+    "capbank_s4c1": 110.0,
+    "capbank_s4c2": 40.0,
 }
 
 # fixed part and binary units, as shares of the nominal value
