@@ -329,6 +329,69 @@ with one cluster per integrating node, or from S4's impedance level; a lower R m
 signal current through Gm1, which is the limit of HD3 at ss_cold. The n half's nodes carry
 about 11 % more wiring than the p half's, which is not explained yet.
 
+The fourth floorplan (commit f3d5efb) stacks one cluster of rows per integrating node:
+node 2's rows at the bottom (C2, then the NMOS row with the cascode, B2 and its sink, C2's
+switches and Gm3's common gate, then the PMOS row), node 1's at the top (R4, the PMOS
+loads, the NMOS row with Gm1's common gate, B1 and C1's switches, then C1), and the cmfb,
+the X sinks and R1/R3 between them. Resistors hang from their row's top line with the
+node ends up, the Metal4 track pitch is 0.6 um, and which half's track lies lower
+alternates from channel to channel. Wiring (extracted, sum of the Cw capacitors on each
+net): node 1 60.9 and 61.6 fF (82.3 and 92.9 before), node 2 55.5 and 55.3 fF (67.0 and
+74.6), X1 142.6 and 131.5 fF, X3 135.8 and 123.4 fF, the outputs 104.2 and 103.3 fF
+(95.0 and 97.9), 3,752 fF in all; 101,780 um2. The halves now differ by about 1 % on
+nodes 1 and 2. ``signoff run signoff/sec4.toml``: SIGNOFF PASS; the planted fault's patch
+was rewritten for the new script with the same change (p's R3 in four pieces out of the
+centroid). The sec4_row bench reads the extracted S4 alone at 122.6 MHz, Q 1.26, and the
+schematic at 159.2 MHz, Q 1.15 (tt, the banks below).
+
+S4's banks were then refit in the whole filter, with the wider capacitor units of the next
+note in place: the trim bench at tt, ss_cold and ff_cold (``signoff sim
+signoff/reef_delay.toml trim --corner NAME``, each pair of values drawn and extracted)
+read gd_ripple, in %:
+
+====================  =====  =======  ======  =======
+C1, C2 of S4 (fF)     tt     ss_cold  ss_hot  ff_cold
+====================  =====  =======  ======  =======
+190, 35               4.01   5.07     3.18    5.26
+190, 20               3.87   5.81             5.09
+230, 35               5.20   6.95             6.38
+170, 35               4.50   6.04             4.68
+170, 45               4.47   5.93             4.81
+150, 35               3.96   5.50             4.20
+150, 45               3.87   5.41             4.27
+130, 35               3.39   4.97     2.41    3.77
+120, 30               3.14   4.74     2.35    3.52
+110, 35               3.32   4.48     2.17    3.37
+110, 40               3.29   4.62     3.33    3.39
+====================  =====  =======  ======  =======
+
+110 and 40 fF are kept: every corner meets gd_ripple and fc_error (+1.84, +1.93, +3.69
+and -2.62 %), with the least margin of the pairs tried (0.38 points of gd_ripple at
+ss_cold, 1.31 points of fc_error at ss_hot); 110 and 35 fF read fc_error -4.35 % at
+ss_hot. The lower C1 takes S4's Q down towards its design value, which the extra wiring
+on node 2 had raised. Connecting C1's plates below their row, and R4's neighbouring
+pieces locally, would take node 1 to about 50 fF (not built).
+
+Tuning range at ff_cold
+-----------------------
+
+fc_error at ff_cold ended with both codes at their ends at +16.4 % (three changes recorded
+under gain and tuning range away from tt). The trim sweeps of the clean-clone run at
+abe019b showed what each end of the range needs: relative to the reset codes, ff_cold
+needs fc 0.678 times lower and ss_hot 1.28 times higher, against 0.745 and 1.29 available.
+Every capacitor bank's binary units were made larger and its fixed part smaller, with the
+nominal value kept at ctune 011 (``tools/gen_banks.py``):
+
+1. Units 1.7 times as large (0.116, 0.231 and 0.462 of the nominal, fixed part 0.653),
+   with the third floorplan: fc_error -2.18, +1.59, +3.25 and +7.58 % at tt, ss_cold,
+   ss_hot and ff_cold; gd_ripple 4.62, 6.78, 4.39 and 6.31 %.
+2. Units twice as large (0.136, 0.272 and 0.544, fixed part 0.592): fc_error -0.83,
+   +1.15, -2.00 and +4.00 %; gd_ripple 4.45, 6.67, 3.50 and 5.87 %. Kept.
+
+With the fourth floorplan and S4's refit (above), fc_error is met at every corner. One
+ctune step is now 6 to 7 % of fc at tt (it was about 3.5 %), and rtune's finer steps place the
+trimmed fc.
+
 Operating point of the extracted sec4
 -------------------------------------
 
