@@ -517,3 +517,8 @@ end has no overdrive at ss_cold; the next step is to draw the branches' pieces s
 little wiring couples them to node 1, and to give each bit's branch a capacitance in
 proportion to its conductance (unit branches). Both stand in signoff/pending
 (rtune_monotonic, rtune_gain_spread).
+
+With the clustered floorplan and the doubled capacitor units (clean-clone run at 89315f5)
+the step from rtune 011 to 100 still rises: 93.80 to 96.63 MHz at tt, 93.41 to 97.24 at
+ss_cold, 86.60 to 89.70 at ss_hot and 112.94 to 118.07 at ff_cold; the gain spans over the
+sweep are unchanged (0.12, 1.06, 0.18 and 0.27 dB).

@@ -8,7 +8,7 @@ work on every corner, mismatch and the drawn sec4 found R18 to R24. The last col
 specification run by ``signoff``, a block bench (``make gm``, ``make sections``,
 ``make dcchart``), a unit test, or the entry of ``signoff/pending`` that holds it open.
 Row figures are from the whole clean-clone ``.ci/run`` (``signoff run
-signoff/reef_delay.toml``) at commit abe019b, where every row simulates the drawn sec4
+signoff/reef_delay.toml``) at commit 89315f5, where every row simulates the drawn sec4
 extracted and the other blocks from their schematics; block-bench figures are from the
 named bench on the schematic; at tt unless a corner is named.
 
@@ -38,7 +38,7 @@ named bench on the schematic; at tt unless a corner is named.
      - serious
      - Gm1 has no fold. A continuous offset servo injects at S1's X nodes, with its
        corner at most 50 kHz.
-     - Row offset (30 samples), met with -6.4 to +7.4 mV at 3 sigma, and row
+     - Row offset (30 samples), met with -4.9 to +6.6 mV at 3 sigma, and row
        loop_pm, where the servo has 87.9 to 89.8 degrees over the corners.
    * - R3
      - Fold diode, common-gate device and sink do not stack in 1.08 V at ss_cold.
@@ -68,7 +68,7 @@ named bench on the schematic; at tt unless a corner is named.
      - R4's DC current (about 0.2 mA) is budgeted in the node-1 loads and in B2's
        sink. Gm1 branches carry 0.22 mA at tt. B2 carries 0.5 mA, below the
        0.7 mA of the plan, because a larger B2 adds too much capacitance to node 2.
-     - Row hd3, pending (-40.1 dBc at tt, -45.2 dBc at ff_cold, -27.2 dBc at
+     - Row hd3, pending (-40.0 dBc at tt, -45.3 dBc at ff_cold, -26.6 dBc at
        ss_cold). Block bench b2 (``make b2``): B2 carries 512 uA at tt and 499 uA at
        ss_cold, with gain 0.727 and 0.759, HD3 -60.4 and -63.4 dBc at +/- 140 mV, and
        109 and 93 ohm of output resistance.
@@ -86,8 +86,8 @@ named bench on the schematic; at tt unless a corner is named.
      - Every capacitor is fitted against the section's measured response, which
        holds this term and the others.
      - Block bench sections prints each section's fitted f0 and Q against
-       design. Row gd_ripple: 4.76 % at tt and 3.64 % at ss_hot, but 6.47 % at ss_cold
-       and 7.29 % at ff_cold with the drawn sec4 (pending; R21).
+       design. Row gd_ripple: met at every corner with the drawn sec4 (3.29 % at tt,
+       4.62 % at ss_cold), after S4's banks were refit for the extracted section (R21).
    * - R9
      - The positive-feedback loop broken in circuit reads T0/(1 + gm R), so a T0
        of 1.2 would pass.
@@ -110,7 +110,7 @@ named bench on the schematic; at tt unless a corner is named.
      - The reset code gave 1.06 C, so the untrimmed fc read -5 % with no error.
      - minor
      - ctune nominal at 3'b011, rtune nominal at 3'b100.
-     - Row fc_untrimmed (+2.8 % at tt).
+     - Row fc_untrimmed (+3.9 % at tt).
    * - R12
      - Resistors give 27 nV/rtHz and undegenerated current sources add more.
      - minor
@@ -146,7 +146,7 @@ named bench on the schematic; at tt unless a corner is named.
        kohm at tt; 31.6, 24.8 and 36.5 kohm at ss_cold). Block bench hd3sec (``make
        hd3sec``) drives each section alone to 400 mVpp: S2 to S4 read -53.2, -52.5 and
        -49.5 dBc at tt and -45.3, -44.1 and -38.2 dBc at ss_cold, against -55 dBc
-       (pending biquad_hd3). Row hd3 at every corner (-40.1 dBc at tt). The 6 dB swing
+       (pending biquad_hd3). Row hd3 at every corner (-40.0 dBc at tt). The 6 dB swing
        reduction is not built.
    * - R14
      - A section output reference that follows vdd moves the output from 0.31 V to
@@ -216,15 +216,15 @@ named bench on the schematic; at tt unless a corner is named.
        cmfb's four units. S1 and the servo are not drawn, so their units are not
        checked by DRC.
    * - R21
-     - The drawn sec4 carries 67 to 93 fF of wiring on each integrating node against
+     - The drawn sec4 carries 55 to 93 fF of wiring on each integrating node against
        5 fF estimated, so S4 fits far below its schematic f0 and the group delay
        ripple grows.
      - serious
-     - Node-1 and node-2 rows side by side with local node tracks, and S4's banks
-       refit for the extracted section; a layout with one cluster per node is the
-       next step.
-     - Every row simulates the extracted sec4. Row gd_ripple (pending at ss_cold and
-       ff_cold) and the pending item sec4_wiring.
+     - One cluster of rows per integrating node (node 1 61 to 62 fF, node 2 55 fF,
+       halves within 1 %), and S4's banks refit in the whole filter (C1 110 fF and
+       C2 40 fF nominal) with the capacitor units doubled for the tuning range.
+     - Every row simulates the extracted sec4. Rows gd_ripple and fc_error (met at
+       every corner) and the pending item sec4_wiring.
    * - R22
      - The extracted sec4 is flat and has none of its cells' ``.nodeset`` lines, so
        ngspice's operating point could fall to a transient fallback that did not

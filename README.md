@@ -21,27 +21,27 @@ ctune[2:0], rtune[2:0] -> tunedrv -> capacitor banks and resistor banks
 
 ## Results
 
-Revised level plan, with sec4 drawn (`tools/sec4_layout.py`) and simulated extracted
-(capacitance only) in every row; the other blocks are simulated from their schematics
-(`cells/*.spice`, with estimated wire loads). Codes are chosen by the trim rule at each
-corner. Every figure was printed by the whole `signoff run signoff/reef_delay.toml` of the
-clean-clone `.ci/run` at commit abe019b, bench named in the table. Corners: tt (1.2 V,
-27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 85 C, wcs), ff_cold (1.32 V,
--40 C, bcs).
+Revised level plan, with sec4 drawn (`tools/sec4_layout.py`, one cluster of rows per
+integrating node, 101,780 um2) and simulated extracted (capacitance only) in every row;
+the other blocks are simulated from their schematics (`cells/*.spice`, with estimated
+wire loads). Codes are chosen by the trim rule at each corner. Every figure was printed
+by the whole `signoff run signoff/reef_delay.toml` of the clean-clone `.ci/run` at
+commit 89315f5, bench named in the table. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V,
+-40 C, wcs passives), ss_hot (1.08 V, 85 C, wcs), ff_cold (1.32 V, -40 C, bcs).
 
 | Row | Limit | Bench | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
-| function_tt (dB) | -1 to 1 | function | -0.06 | | | | met |
-| function_stop (dB) | at least 40 | function | 61.1 | 66.7 | 58.4 | 56.3 | met |
-| fc_error (%) | within 5 | trim | -0.01 | -0.69 | -3.23 | +16.4 | missed at ff_cold |
-| fc_untrimmed (%) | reported | trim | +10.1 | +2.6 | -25.0 | +56.1 | stretch |
-| gd_ripple (%) | at most 5 | trim | 4.76 | 6.47 | 3.64 | 7.29 | missed at ss_cold, ff_cold |
-| passband_gain (dB) | within 0.5 | trim | +0.09 | -3.83 | -3.07 | +2.17 | missed away from tt |
-| hd3 (dBc) | at most -42 | hd3 | -40.1 | -27.2 | -28.8 | -45.2 | missed but at ff_cold |
-| offset (mV, 3 sigma, 30 samples) | within 15 | offset | -6.4 to +7.4 | | | | met |
-| loop_pm (deg, worst loop) | at least 55 | stability | 79.5 | 77.8 | 83.2 | 74.0 | met |
+| function_tt (dB) | -1 to 1 | function | +0.02 | | | | met |
+| function_stop (dB) | at least 40 | function | 56.0 | 61.4 | 53.6 | 58.4 | met |
+| fc_error (%) | within 5 | trim | +1.84 | +1.93 | +3.69 | -2.62 | met |
+| fc_untrimmed (%) | reported | trim | +3.9 | -2.8 | -29.0 | +51.7 | stretch |
+| gd_ripple (%) | at most 5 | trim | 3.29 | 4.62 | 3.33 | 3.39 | met |
+| passband_gain (dB) | within 0.5 | trim | +0.18 | -4.03 | -3.07 | +2.17 | missed away from tt |
+| hd3 (dBc) | at most -42 | hd3 | -40.0 | -26.6 | -28.9 | -45.3 | missed but at ff_cold |
+| offset (mV, 3 sigma, 30 samples) | within 15 | offset | -4.9 to +6.6 | | | | met |
+| loop_pm (deg, worst loop) | at least 55 | stability | 79.5 | 77.7 | 83.2 | 74.0 | met |
 | pf_loop_gain | at most 0.8 | stability | 0.57 | 0.56 | 0.53 | 0.65 | met |
-| pf_loop_gain_mismatch (30 samples, project row) | at most 0.8 | pfloop | 0.63 | | | | met |
+| pf_loop_gain_mismatch (30 samples, project row) | at most 0.8 | pfloop | 0.66 | | | | met |
 | startup (us, 10 us ramp) | at most 20 | startup | 9.99 | 10.3 | 10.9 | 10.7 | met |
 | power (mW) | at most 24 | power | 20.1 | | | | met |
 | noise (nV/rtHz) | at most 60 | noise | 131 | 140 | 180 | 99 | stretch, unmet |
@@ -49,14 +49,17 @@ clean-clone `.ci/run` at commit abe019b, bench named in the table. Corners: tt (
 
 The rows that are not met, and every part not built yet (the Verilog-A model and its
 fault), are listed with their reasons in `signoff/pending`. The clean-clone `.ci/run` at
-abe019b, with an empty HOME, took 15 min 37 s of wall time on 8 cores and ended
+89315f5, with an empty HOME, took 14 min 16 s of wall time on 8 cores and ended
 `SIGNOFF OPEN` (every failure on the pending list; the planted fault of R9 caught);
 `signoff run signoff/sec4.toml` ended `SIGNOFF PASS`. The stability bench holds six
 whole-filter copies, each with the extracted sec4, and runs on ngspice's KLU solver: 1 to
 4 minutes a corner where the sparse solver took 16 minutes or more (design notes,
-stability bench time-out with the drawn sec4). The level plan and its table at five
-corners are in `doc/levels.rst`; the crossings in `doc/crossings.rst`; the design failures
-met on the way, with the attempts on the unmet rows, in `doc/design_notes.rst`.
+stability bench time-out with the drawn sec4). fc_error and gd_ripple are met since the
+capacitor banks' binary units were doubled and S4's banks were refit for the clustered
+floorplan (design notes, tuning range at ff_cold; drawn sec4). The level plan and its
+table at five corners are in `doc/levels.rst`; the crossings in `doc/crossings.rst`
+(from an earlier commit, before these two changes); the design failures met on the way,
+with the attempts on the unmet rows, in `doc/design_notes.rst`.
 
 ![sec4 layout](doc/sec4_layout.png)
 
