@@ -17,7 +17,8 @@ CAPACITORS = {
     "capbank_s4c2": 40.0,
 }
 
-# fixed part and binary units, as shares of the nominal value
+# fixed part and binary units, as shares of the nominal value; units twice those of the
+# first banks, so that the range reaches ff_cold and ss_hot with the parasitics counted
 CAP_FIXED = 0.592
 CAP_UNITS = (0.136, 0.272, 0.544)
 
