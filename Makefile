@@ -8,7 +8,7 @@ CONFIG := signoff/reef_delay.toml
 SEC4 := signoff/sec4.toml
 CORNER ?= tt
 
-.PHONY: venv sim test check signoff banks decks blocks gm sections dcchart levels crossings clean
+.PHONY: venv sim test check signoff osdi banks decks blocks gm sections dcchart levels crossings clean
 
 # virtual environment with the measurement package's dependencies
 $(PYTHON): requirements.txt
@@ -23,17 +23,27 @@ sim: $(PYTHON)
 	signoff sim $(CONFIG) trim --corner tt
 	$(PYTHON) tools/plot_response.py build/signoff/reef_delay.sim.trim/spec/trim/tt doc/response_tt.png
 
+# the Verilog-A model, compiled by OpenVAF into build/osdi
+VA := $(wildcard model/*.va)
+OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VA))
+
+build/osdi/%.osdi: model/%.va
+	mkdir -p build/osdi
+	openvaf $< -o $@
+
+osdi: $(OSDI)
+
 # unit tests of the measurement package
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # the test command: unit tests, then sec4's own sign-off (drawn, extracted, its row and
 # its layout fault), then the whole filter's sign-off run
-check: test layout
+check: test layout osdi
 	signoff run $(SEC4)
 	signoff run $(CONFIG)
 
-signoff: $(PYTHON) layout
+signoff: $(PYTHON) layout osdi
 	signoff run $(SEC4)
 	signoff run $(CONFIG)
 

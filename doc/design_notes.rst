@@ -522,3 +522,54 @@ With the clustered floorplan and the doubled capacitor units (clean-clone run at
 the step from rtune 011 to 100 still rises: 93.80 to 96.63 MHz at tt, 93.41 to 97.24 at
 ss_cold, 86.60 to 89.70 at ss_hot and 112.94 to 118.07 at ff_cold; the gain spans over the
 sweep are unchanged (0.12, 1.06, 0.18 and 0.27 dB).
+
+The Verilog-A model
+-------------------
+
+The model (``model/``, compiled by OpenVAF) is the first-order section, the biquad and the
+offset servo, each written as its equations with internal state nodes, since OpenVAF has
+no Laplace operator: the section's H(s) with w0, Q and gain as parameters, the static
+polynomial u = x + a2 x^2 + a3 x^3 at the section's input (the V-to-I conversion of R1
+into the common-gate X node, where the section makes its distortion), and an offset at
+its output. The output stage is the first-order module again, with its gain and its
+pole; the filter's excess delay is not carried. The model bench (``benches/model.py``)
+trims the transistor filter, simulates the blocks at the same corner and trimmed codes
+(S1 with the servo closed around it, S2 to S4 each driven through 100 ohm at the previous
+block's output level and loaded by a copy of the next section's input, S4 into the output
+stage with the pins' loads), fits them, and runs the model filter's .ac.
+
+The output stage's pole is carried because the fit needs it: it sits at 455 to 556 MHz
+with a gain of 0.92 to 0.93, and without it the model's fc reads 1.8 to 2.7 % above the
+model with it (102.26 against 104.68 MHz at tt, 103.35 against 106.12 MHz at ss_hot,
+parameters of the model bench runs below). The excess delay is not carried: fc is read
+on the magnitude, which a delay does not change, so the model's group delay lacks the
+sections' excess phase (6.6 to 36 degrees at w0, sections bench).
+
+Attempts on row model_fc, ``signoff sim signoff/reef_delay.toml model --corner tt``:
+
+1. Each block fitted as in the sections bench, on the complex response with a pure delay
+   from 1 MHz to 1.5 f0: the model read 99.21 MHz against the transistors' 101.84 MHz,
+   -2.58 %. The product of the blocks' own measured responses gave 101.48 MHz (-0.36 %),
+   so the blocks were right and the fit lost 2.2 %: the pure delay cannot carry the
+   biquads' excess phase, and the fit traded magnitude for phase, 0.05 to 0.09 dB low at
+   100 MHz in each biquad.
+2. Magnitude only, from 1 MHz (S1 from 2 MHz, above the servo's high-pass corner) to each
+   block's design f0, which holds the passband and the corner: +0.36 % at tt, and with
+   the same fit -0.06 % at ss_cold, -0.36 % at ss_hot and +1.32 % at ff_cold (first model
+   bench runs, before the servo's level shift below).
+
+The first S1 block had the servo sense S1's outputs directly, at 0.30 V, where in the
+filter it senses the pins at 0.59 V. Its input pair then sat 0.15 V lower, which left the
+integrator's output-side PMOS at the edge of saturation at ss_hot (0.11 V of Vds in weak
+inversion at 85 C): the servo held 6.75 mV of offset, and the model's HD2 at 400 mVpp read
+-45.0 dBc at ss_hot. Two DC sources in series with the servo's inputs now stand for the
+output stage's level shift, as the S4 block's output stage makes it, and the offset at
+ss_hot is 5.2 mV (model HD2 -47.4 dBc). That 5.2 mV is the servo's own systematic offset
+at ss_hot, and it is in the transistor filter too: the hd3 bench at ss_hot (``signoff sim
+signoff/reef_delay.toml hd3 --corner ss_hot``) reads HD2 -45.7 dBc with nominal devices,
+which the section's cubic terms make from a DC difference at their inputs (3 a3 Vdc A / 2
+a section, the four in phase). It stands in signoff/pending as servo_offset_ss_hot.
+
+Model against transistors, HD3 at 400 mVpp, 25 MHz (model bench against the hd3 bench, at
+the same corner): tt -41.3 against -39.6 dBc, ss_cold -26.0 against -26.6, ss_hot -29.05
+against -28.9, ff_cold -47.9 against -45.3.

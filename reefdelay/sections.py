@@ -31,7 +31,7 @@ def model(params, s, order):
 
 
 def fit(freq, response, f0_design, q_design):
-    """Fit one section; returns f0_mhz, q, gain_db, excess_deg."""
+    """Fit one section; returns f0_mhz, q, gain (signed), gain_db, excess_deg."""
     freq = np.asarray(freq, dtype=float)
     response = np.asarray(response, dtype=complex)
     if freq.size < 8 or response.shape != freq.shape:
@@ -56,7 +56,7 @@ def fit(freq, response, f0_design, q_design):
     if not sol.success:
         raise MeasureError("section fit did not converge")
     gain, w0, q, tau = sign * np.exp(sol.x[0]), np.exp(sol.x[1]), np.exp(sol.x[2]), sol.x[3] * 1e-12
-    out = {"f0_mhz": w0 / 2 / np.pi / 1e6, "gain_db": 20 * np.log10(abs(gain)),
+    out = {"f0_mhz": w0 / 2 / np.pi / 1e6, "gain": float(gain), "gain_db": 20 * np.log10(abs(gain)),
            "excess_deg": np.degrees(w0 * tau)}
     if order == 2:
         out["q"] = q
