@@ -13,8 +13,9 @@ node's rows; the cmfb, the X sinks and R1/R3 lie between the two clusters. Devic
 to Metal2 bars over themselves, a Metal3 stub per net rises to the row's own Metal4 channel, and a net
 used in several rows climbs between its channels on a Metal5 spine near the centre line. Resistors hang
 from their row's top line with their node ends up; the nodes' tracks lie lowest in each channel with free
-tracks beside them, the lower half alternating from channel to channel. Every wire is one straight
-rectangle.
+tracks beside them, the lower half alternating from channel to channel. R4's switched branches are joined
+inside their row, bar to bar and to their switches, so that only node 1, the output and the switches'
+gates rise from them. Every wire is one straight rectangle.
 """
 import re
 
@@ -80,11 +81,15 @@ class Row:
         self.flip = False
         self.rtop = 0                   # length of the row's longest resistor bar, in um
 
-    def slot(self, width, nets, bars):
-        """Reserve a slot for a device of this width whose Metal2 bars (net -> list of y) need stubs."""
-        order = [n for n in nets if n in bars]
+    def slot(self, width, nets, bars, local=()):
+        """Reserve a slot for a device of this width whose Metal2 bars (net -> list of y) need stubs; a local
+        net gets its bar only."""
+        order = [n for n in nets if n in bars and n not in local]
         w = max(width, STUB * len(order))
         x0 = self.x
+        for n in local:
+            for y in bars.get(n, []):
+                box('Metal2', x0, y - BAR, x0 + w, y + BAR)
         for i, n in enumerate(order):
             xs = x0 + w - STUB // 2 - i * STUB if self.flip else x0 + STUB // 2 + i * STUB
             for y in bars[n]:
@@ -94,8 +99,9 @@ class Row:
         self.x = x0 + w + GAP
         return x0
 
-    def mos(self, model, w, l, ng, d, g, s):
-        """One MOS PCell: Metal2 bars for source (low), drain (high) and gate (below the poly strap)."""
+    def mos(self, model, w, l, ng, d, g, s, local=()):
+        """One MOS PCell: Metal2 bars for source (low), drain (high) and gate (below the poly strap); returns
+        the drain bar's y and the slot's x span."""
         x0 = self.x
         cell = pcell(model, x0, self.y0, w=f'{w}u', l=f'{l}u', ng=ng)
         act = max(shapes_of(cell, 'Activ'), key=lambda b: b.area())
@@ -121,8 +127,9 @@ class Row:
         bars = {}
         for n, y in ((g, yg), (s, ys), (d, yd)):
             bars.setdefault(n, []).append(y)
-        self.slot(act.width(), [g, s, d], bars)
+        x1 = self.slot(act.width(), [g, s, d], bars, local)
         self.top = max(self.top, y0 + ws + 300)
+        return yd, x1, self.x - GAP
 
     def res(self, w, l, a, b):
         """One rppd bar, straight and hung from the row's top line: Metal2 bars on its top (a), next to the
@@ -137,6 +144,41 @@ class Row:
         for n, y in ((b, y0 - 280), (a, y0 + ln + 280)):
             bars.setdefault(n, []).append(y)
         self.slot(wn + 400, [a, b], bars)
+        self.top = max(self.top, y0 + ln + 700)
+
+    def chain(self, w, l, k, a, b, wsw, g, s):
+        """One switched branch of a resistor bank: k bars (k odd) of l/k side by side, joined by Metal2 at
+        alternate ends, node a's end on top next to the channel and the far end at the bottom, where a Metal2
+        link joins it to its switch's drain (b, gate g, source s) in the slot beside it, on the outer side.
+        Only node a rises to the channel: the branch's own nets get no stub and no track, so an off branch
+        hanging from node a carries little wiring."""
+        lp = round(l / k, 2)
+        wn, ln = um(w), um(lp)
+        y0 = self.y0 + um(self.rtop) - ln
+        ybot, ytop = y0 - 280, y0 + ln + 280
+        pitch = wn + 400 + GAP
+        if not self.flip:
+            yd, sx0, sx1 = self.mos('nmos', wsw, 0.13, 1, b, g, s, local=(b,))
+        xs = [self.x + (i if self.flip else k - 1 - i) * pitch for i in range(k)]     # piece i's slot
+        self.x += k * pitch
+        if self.flip:
+            yd, sx0, sx1 = self.mos('nmos', wsw, 0.13, 1, b, g, s, local=(b,))
+        for i, x0 in enumerate(xs):
+            pcell('rppd', x0 + 200, y0, w=f'{w}u', l=f'{lp}u', b=0)
+            for y in (ybot, ytop):
+                via('Via1', x0 + 200 + wn // 2, y)
+                box('Metal2', x0, y - BAR, x0 + wn + 400, y + BAR)
+            if i + 1 < k:                           # to the next piece: at the bottom after an even piece
+                y = ybot if i % 2 == 0 else ytop
+                box('Metal2', min(x0, xs[i + 1]), y - BAR, max(x0, xs[i + 1]) + wn + 400, y + BAR)
+        # node a: a stub from the first piece's top
+        xa = xs[0] + wn + 400 - STUB // 2 if self.flip else xs[0] + STUB // 2
+        via('Via2', xa, ytop)
+        self.stubs.append((a, xa, ytop - BAR))
+        # the far end down (or up) its own piece to the drain's height, then across to the drain bar
+        xe = xs[-1] + 200 + wn // 2
+        box('Metal2', xe - BAR, min(ybot, yd) - BAR, xe + BAR, max(ybot, yd) + BAR)
+        box('Metal2', min(xe, sx0, sx1), yd - BAR, max(xe, sx0, sx1), yd + BAR)
         self.top = max(self.top, y0 + ln + 700)
 
     def cap(self, w, t, b):
@@ -374,10 +416,14 @@ ROWS = [
     # Gm1's X sink and its flat share, and B1's sink
     ('n', pair('n', 100, 0.5, 10, 'b1{h}', 'vbl', 'vss') + pair('n', 280, 1, 40, 'x1{h}', 'vbx', 'vss')
      + pair('n', 70, 0.5, 7, 'x1{h}', 'vbl', 'vss'), []),
-    # R4 from node 1 to the output with its switches, node 1's ends on top
+    # R4 from node 1 to the output, node 1's ends on top: each half's switched branch as one serpentine
+    # beside its switch, mirrored, so that an off branch, which hangs from node 1, carries no channel
+    # track; an odd number of bars puts the far end at the bottom next to the switch, the longest branch
+    # outermost so that node 1's track stays short
     ('r', DUMMY
-     + [d for i, w in enumerate(RB['r4'][1]) for d in pair('n', w, 0.13, 1, f'r4s{i}{{h}}', f'rtb{i}', 'out{h}')]
-     + bank('r4', 'n1{h}', 'out{h}', RB['r4'][0][1:]), base(*RB['r4'][0][0], 'n1{h}', 'out{h}')),
+     + [('p', ('b', w, l, k, 'n1{h}', f'r4s{i}{{h}}', ws, f'rtb{i}', 'out{h}'))
+        for i, ((w, l), ws, k) in enumerate(zip(RB['r4'][0][1:], RB['r4'][1], (5, 3, 1)))],
+     base(*RB['r4'][0][0], 'n1{h}', 'out{h}')),
     # node 1's PMOS: the load mirror and cmfb output diodes split to the row's ends, Gm1's replica and
     # gate-node sources, then the node-1 loads nearest the centre line
     ('p', [(None, ('p', 7, 0.5, 1, 'dl', 'dl', 'vdd')), (None, ('p', 4, 0.5, 1, 'ctl', 'ctl', 'vdd'))]
@@ -441,13 +487,15 @@ def build(rows, ports):
     y = 0
     for i, (kind, slots, nright) in enumerate(placed):
         r = Row(y + 2600, kind)
-        r.rtop = max([d[2] for h, d in slots if d[0] == 'r'] + [0])
+        r.rtop = max([d[2] for h, d in slots if d[0] == 'r'] + [round(d[2] / d[3], 2) for h, d in slots
+                                                                 if d[0] == 'b'] + [0])
         # a row of capacitors leaves room for the spines that pass through it
         passing = [abs(x) for n, x in spines.items() if rows_of[n][0] < i <= rows_of[n][-1]]
         gap = 2 * (max(passing) + SPINE) if passing else 0
         for j, (h, d) in enumerate(slots):
             r.flip = j >= nright
-            {'r': lambda: r.res(*d[1:]), 'c': lambda: r.cap(*d[1:]), 's': lambda: r.space(gap)}.get(
+            {'r': lambda: r.res(*d[1:]), 'c': lambda: r.cap(*d[1:]), 's': lambda: r.space(gap),
+             'b': lambda: r.chain(*d[1:])}.get(
                 d[0], lambda: r.mos({'n': 'nmos', 'p': 'pmos'}[d[0]], *d[1:]))()
         if kind != 'c':
             r.taps('vdd' if kind == 'p' else 'vss')
