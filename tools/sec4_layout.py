@@ -13,9 +13,9 @@ node's rows; the cmfb, the X sinks and R1/R3 lie between the two clusters. Devic
 to Metal2 bars over themselves, a Metal3 stub per net rises to the row's own Metal4 channel, and a net
 used in several rows climbs between its channels on a Metal5 spine near the centre line. Resistors hang
 from their row's top line with their node ends up; the nodes' tracks lie lowest in each channel with free
-tracks beside them, the lower half alternating from channel to channel. R4's switched branches are joined
-inside their row, bar to bar and to their switches, so that only node 1, the output and the switches'
-gates rise from them. Every wire is one straight rectangle.
+tracks beside them, the lower half alternating from channel to channel. The rtune banks' switched branches
+(R4's, R1's and R3's) are joined inside their rows, bar to bar and to their switches, so that only the
+resistor's two ends and the switches' gates rise from them. Every wire is one straight rectangle.
 """
 import re
 
@@ -332,7 +332,7 @@ def pair(model, w, l, ng, d, g, s):
 
 
 def branch(w, l, a, b):
-    """One switched resistor of each half in four series pieces, left half A0 B2 B3 A1 and so B1 A3 A2 B0 on
+    """One resistor of each half in four series pieces, left half A0 B2 B3 A1 and so B1 A3 A2 B0 on
     the right: common centroid at the centre line and mirrored."""
     lp = round(l / 4, 2)
     node = [a, b + '{h}1', b + '{h}2', b + '{h}3', b]
@@ -344,11 +344,6 @@ def base(w, l, a, b):
     """The main bar of a resistor of each half as two parallel bars of half the width, A B B A at the centre:
     common centroid with no more contact heads in series."""
     return [(h, ('r', w / 2, l, a.format(h=h), b.format(h=h))) for h in 'pnnp']
-
-
-def bank(name, a, b, segs):
-    """The three switched segments of one rbank resistor of both halves."""
-    return [d for i, (w, l) in enumerate(segs) for d in branch(w, l, a, f'{name}s{i}{{h}}')]
 
 
 def capbank(name):
@@ -405,13 +400,14 @@ ROWS = [
                                    ('p', 20, 0.5, 2, 'da', 'cm', 'tail')]]),
     # the X3 and node-2 sinks of Gm3 on one bias line
     ('n', pair('n', 190, 1, 27, 's7{h}', 'vbx', 'vss') + pair('n', 238, 1, 34, 'x3{h}', 'vbx', 'vss'), []),
-    # the cmfb's sensing pair, and R1 from the input into X1 and R3 from B1 into X3 with their switches,
-    # between the two X sinks
+    # the cmfb's sensing pair, and R1 from the input into X1 and R3 from B1 into X3, between the two X
+    # sinks: each half's switched branches as serpentines beside their switches, as R4's, so that an off
+    # branch, which hangs from the input or B1, carries no channel track; R3's nearer the centre line, so
+    # that B1's track stays short, and in each resistor the longest branch outermost
     ('r', DUMMY + branch(0.5, 40, 'cm{h}', 'cm')
-     + [d for i, (w1, w3) in enumerate(zip(RB['r1'][1], RB['r3'][1]))
-                   for d in pair('n', w1, 0.13, 1, f'r1s{i}{{h}}', f'rtb{i}', 'x1{h}')
-                   + pair('n', w3, 0.13, 1, f'r3s{i}{{h}}', f'rtb{i}', 'x3{h}')]
-     + bank('r1', 'in{h}', 'x1{h}', RB['r1'][0][1:]) + bank('r3', 'b1{h}', 'x3{h}', RB['r3'][0][1:]),
+     + [('p', ('b', w, l, k, a, f'{r}s{i}{{h}}', ws, f'rtb{i}', b))
+        for r, a, b in (('r1', 'in{h}', 'x1{h}'), ('r3', 'b1{h}', 'x3{h}'))
+        for i, ((w, l), ws, k) in enumerate(zip(RB[r][0][1:], RB[r][1], (5, 3, 1)))],
      base(*RB['r1'][0][0], 'in{h}', 'x1{h}') + base(*RB['r3'][0][0], 'b1{h}', 'x3{h}')),
     # Gm1's X sink and its flat share, and B1's sink
     ('n', pair('n', 100, 0.5, 10, 'b1{h}', 'vbl', 'vss') + pair('n', 280, 1, 40, 'x1{h}', 'vbx', 'vss')
