@@ -8,7 +8,7 @@ CONFIG := signoff/reef_delay.toml
 SEC4 := signoff/sec4.toml
 CORNER ?= tt
 
-.PHONY: venv sim test check signoff osdi banks decks blocks gm sections dcchart levels crossings clean
+.PHONY: venv sim test check signoff osdi records banks decks blocks gm sections dcchart levels crossings clean
 
 # virtual environment with the measurement package's dependencies
 $(PYTHON): requirements.txt
@@ -46,6 +46,19 @@ check: test layout osdi
 signoff: $(PYTHON) layout osdi
 	signoff run $(SEC4)
 	signoff run $(CONFIG)
+
+# long records from the model (outside CI): the model bench at each corner, then HD3
+# against amplitude and frequency and the two-tone IIP3, into doc/model_records.rst and
+# doc/hd3_amplitude.png; make -j4 records runs the corners side by side
+RECORD_CORNERS := tt ss_cold ss_hot ff_cold
+
+build/records/%/done: $(PYTHON) layout osdi
+	rm -rf build/records/$*
+	signoff sim $(CONFIG) model --corner $* --out build/records/$*
+	touch $@
+
+records: $(foreach c,$(RECORD_CORNERS),build/records/$(c)/done)
+	$(PYTHON) tools/model_records.py $(foreach c,$(RECORD_CORNERS),build/records/$(c)/spec/model/$(c))
 
 # regenerate the tuning banks
 banks:

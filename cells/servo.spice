@@ -19,7 +19,14 @@ xp3 tail vbp vdd vdd sg13_lv_pmos w=0.5u l=12u ng=1
 xn1 da da vss vss sg13_lv_nmos w=10u l=4u ng=1
 xn2 s2 da vss vss sg13_lv_nmos w=10u l=4u ng=1
 * cascode: xn2 alone would hold the amplifier's gain near 35
-xn4 vint vcas s2 vss sg13_lv_nmos w=10u l=1u ng=1
+xn4 vint vcs s2 vss sg13_lv_nmos w=10u l=1u ng=1
+* xn4's gate: a copy of the tail current through a replica of the mirror diode (xn11)
+* under a replica of the cascode (xn12), each at its device's current density, so that
+* xn2's drain sits at da's level at every corner; a fixed bias (vcas) left the halves
+* 0.12 V apart at ss_cold and 0.05 V at ss_hot, and the servo held 5.2 mV of offset
+xp11 vcs vbp vdd vdd sg13_lv_pmos w=0.5u l=12u ng=1
+xn12 vcs vcs v8 vss sg13_lv_nmos w=20u l=1u ng=1
+xn11 v8 v8 vss vss sg13_lv_nmos w=20u l=4u ng=1
 * 15 pF integrating capacitor in two units (one MIM plate may hold at most 5625 um2),
 * returned to ref so that vint powers up near its working level
 xc3a vint vz cap_cmim w=70.7u l=70.7u
@@ -27,9 +34,8 @@ xc3b vint vz cap_cmim w=70.7u l=70.7u
 * 6.5 kohm: its zero on xc3a and xc3b cancels the 1.6 MHz sense pole
 xrz vz ref vss rppd w=0.5u l=12.6u
 
-* cascode bias
+* bias of xn7's mirror
 xp7 vcas vbp vdd vdd sg13_lv_pmos w=0.5u l=12u ng=1
-* 2u/8u sets xn2's drain near da's level, so that the mirror halves match
 xn5 vcas vcas vss vss sg13_lv_nmos w=2u l=8u ng=1
 
 * injn reference

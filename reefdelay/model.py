@@ -260,22 +260,36 @@ def polynomial_terms(records, h2, h3, f0=TONE):
     return a2, a3, each
 
 
-def servo_rate(freq, response, gain, upper=200e3):
-    """Integrator constant of a servo closed around a block of DC gain `gain`.
+def servo_fit(freq, response, lowpass, lower=1e3, upper=1.5e6):
+    """Integrator constant and pole of a servo closed around a block.
 
-    Below the block's own poles the response is gain s / (s - gain rate): each point
-    gives rate = s (1 - gain / H) / gain; the median of the points below `upper` is
-    taken."""
+    response is the block's measured response and lowpass its fitted response without
+    the servo, at the same points.  The servo adds G = 1/lowpass - 1/response at the
+    block's input per volt of its output; the fit is s G = rate / (1 + s / (2 pi fp)),
+    linear in 1/rate and 1/(rate 2 pi fp) on the points from lower to upper.  Returns
+    rate (1/s) and fp (Hz)."""
     freq = measure._axis("freq", freq)
     response = measure._paired(freq, "response", response, complex_values=True)
-    low = freq < upper
-    if numpy.count_nonzero(low) < 3:
-        raise MeasureError(f"fewer than 3 points below {upper:g} Hz for the servo's corner")
-    if gain == 0 or not numpy.isfinite(gain):
-        raise MeasureError("the block's gain is zero or not finite")
-    s = 2j * numpy.pi * freq[low]
-    estimates = s * (1 - gain / response[low]) / gain
-    return float(numpy.median(estimates.real))
+    lowpass = measure._paired(freq, "lowpass", lowpass, complex_values=True)
+    band = (freq >= lower) & (freq <= upper)
+    if numpy.count_nonzero(band) < 4:
+        raise MeasureError(f"fewer than 4 points between {lower:g} and {upper:g} Hz for the servo's fit")
+    if numpy.any(response[band] == 0) or numpy.any(lowpass[band] == 0):
+        raise MeasureError("the response is zero in the servo's band")
+    s = 2j * numpy.pi * freq[band]
+    servo = 1 / lowpass[band] - 1 / response[band]
+    if numpy.any(servo == 0):
+        raise MeasureError("the response equals the low-pass: no servo in it")
+    inverse = 1 / (s * servo)
+    # inverse = a + b s with a, b real: stack real and imaginary parts
+    matrix = numpy.block([[numpy.ones((s.size, 1)), s.real[:, None]], [numpy.zeros((s.size, 1)), s.imag[:, None]]])
+    target = numpy.concatenate([inverse.real, inverse.imag])
+    (a, b), *_ = numpy.linalg.lstsq(matrix, target, rcond=None)
+    if a == 0 or not numpy.isfinite(a) or not numpy.isfinite(b):
+        raise MeasureError("the servo's fit gives no integrator")
+    if b * a <= 0:
+        raise MeasureError("the servo's fit gives a pole in the right half plane")
+    return float(1 / a), float(a / b / (2 * numpy.pi))
 
 
 def fit_blocks(levels, freq, vectors, records=None):
@@ -307,8 +321,11 @@ def fit_blocks(levels, freq, vectors, records=None):
     for k, (name, _, _) in enumerate(BLOCKS, start=1):
         if name != "s1":
             params[name]["vos"] = levels[f"o{k}"] - params[name]["gain"] * levels[f"i{k}"]
-    params["servo"] = {"rate": servo_rate(freq, vectors["o1"] / vectors["i1"], params["s1"]["gain"]),
-                       "vos": levels["o1"]}
+    s1 = params["s1"]
+    w1 = 2 * numpy.pi * s1["f0"]
+    lowpass = s1["gain"] * w1 / (2j * numpy.pi * freq + w1)
+    rate, fp = servo_fit(freq, vectors["o1"] / vectors["i1"], lowpass)
+    params["servo"] = {"rate": rate, "fp": fp, "vos": levels["o1"]}
     return params
 
 
@@ -359,7 +376,7 @@ def model_netlist(params, source):
         lines.append(f".model rdm_{name} rd_biquad gain={b['gain']:.8g} f0={b['f0']:.8g} q={b['q']:.8g}"
                      f" a2={b.get('a2', 0):.8g} a3={b.get('a3', 0):.8g} vos={b['vos']:.8g}")
     s = p["servo"]
-    lines.append(f".model rdm_servo rd_servo rate={s['rate']:.8g} vos={s['vos']:.8g}")
+    lines.append(f".model rdm_servo rd_servo rate={s['rate']:.8g} fp={s['fp']:.8g} vos={s['vos']:.8g}")
     return "\n".join(lines)
 
 

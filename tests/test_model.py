@@ -65,22 +65,30 @@ def test_polynomial_terms_refuse_missing_inputs():
         model.polynomial_terms([(t, x, garbled)], h2, h3, F0)
 
 
-@pytest.mark.parametrize("rate", [-2e5, 3e5])
-def test_servo_rate_recovers_integrator(rate):
-    # block of gain K with a servo: K s / (s - K rate), then the block's own pole far above
+@pytest.mark.parametrize("rate, fp", [(-2e5, 1.3e6), (3e5, 4e6)])
+def test_servo_fit_recovers_integrator_and_pole(rate, fp):
+    # block of low-pass L with a servo G = rate / s / (1 + s / wp): H = L / (1 - L G)
     freq = numpy.logspace(2, 9, 281)
     s = 2j * numpy.pi * freq
-    gain = 0.8
-    response = gain * s / (s - gain * rate) / (1 + s / (2 * numpy.pi * 170e6))
-    assert model.servo_rate(freq, response, gain) == pytest.approx(rate, rel=1e-3)
+    lowpass = 0.8 / (1 + s / (2 * numpy.pi * 170e6))
+    servo = rate / s / (1 + s / (2 * numpy.pi * fp))
+    response = lowpass / (1 - lowpass * servo)
+    fit_rate, fit_fp = model.servo_fit(freq, response, lowpass)
+    assert fit_rate == pytest.approx(rate, rel=1e-6)
+    assert fit_fp == pytest.approx(fp, rel=1e-6)
 
 
-def test_servo_rate_refuses_too_few_points():
+def test_servo_fit_refuses_bad_input():
     freq = numpy.logspace(6, 9, 31)
+    ones = numpy.ones(31, dtype=complex)
     with pytest.raises(MeasureError):
-        model.servo_rate(freq, numpy.ones(31, dtype=complex), 1.0)
+        model.servo_fit(freq, ones, ones)
+    freq = numpy.logspace(2, 9, 71)
+    ones = numpy.ones(71, dtype=complex)
     with pytest.raises(MeasureError):
-        model.servo_rate(numpy.logspace(2, 9, 71), numpy.ones(71, dtype=complex), 0.0)
+        model.servo_fit(freq, ones, ones)
+    with pytest.raises(MeasureError):
+        model.servo_fit(freq, ones[:-1], ones)
 
 
 def test_section_fit_keeps_the_sign_of_the_gain():
