@@ -523,6 +523,26 @@ the step from rtune 011 to 100 still rises: 93.80 to 96.63 MHz at tt, 93.41 to 9
 ss_cold, 86.60 to 89.70 at ss_hot and 112.94 to 118.07 at ff_cold; the gain spans over the
 sweep are unchanged (0.12, 1.06, 0.18 and 0.27 dB).
 
+Two layout attempts followed (``make layout``, ``signoff run signoff/sec4.toml`` SIGNOFF
+PASS after each, then the trim bench at tt, ff_cold and ss_cold):
+
+1. R4's switched branches drawn as serpentines beside their own switches, joined in their
+   row by short Metal2, with only node 1, the output and the code lines reaching the
+   channel: the wiring on each R4 branch fell from about 50, 40 and 30 fF to under 3 fF,
+   and node 1's to 55 to 57 fF. fc fell at every rtune step at tt (116.02 to 85.65 MHz at
+   ctune 011, 100.03 then 99.59 MHz at 011 and 100), but still rose from 011 to 100 at
+   ff_cold (111.92 to 112.41 MHz) and ss_cold (101.31 to 101.58 MHz). Removing wiring from
+   copies of the ff_cold netlist showed that the rest came from R1's and mostly R3's
+   branches (R3's removed: 109.56 then 107.91 MHz), which hang from the input and B1.
+   The R4 branches' two halves are now mirrored across the centre line rather than
+   interleaved piece by piece.
+2. R1's and R3's branches drawn the same way: their wiring fell from 445 and 355 fF in
+   all to 19 and 17 fF, X1 and X3 from 123 to 143 fF to 108 to 123 fF, and fc falls at
+   every rtune step at tt (118.61 to 90.08 MHz at ctune 010), ff_cold (123.81 to 93.83 at
+   111) and ss_cold (112.12 to 85.10 at 010). The branch wiring had held fc about 4 % up,
+   so fc before trim fell by about 4.4 % (tt -4.84 %); the trim still lands within 2.1 %.
+   sec4's area is 94,075 um2.
+
 The Verilog-A model
 -------------------
 
@@ -540,36 +560,62 @@ stage with the pins' loads), fits them, and runs the model filter's .ac.
 
 The output stage's pole is carried because the fit needs it: it sits at 455 to 556 MHz
 with a gain of 0.92 to 0.93, and without it the model's fc reads 1.8 to 2.7 % above the
-model with it (102.26 against 104.68 MHz at tt, 103.35 against 106.12 MHz at ss_hot,
-parameters of the model bench runs below). The excess delay is not carried: fc is read
+model with it (102.26 against 104.68 MHz at tt, 103.35 against 106.12 MHz at ss_hot, from
+the parameters of the second attempt below). The excess delay is not carried: fc is read
 on the magnitude, which a delay does not change, so the model's group delay lacks the
-sections' excess phase (6.6 to 36 degrees at w0, sections bench).
+sections' excess phase (13 to 21 degrees at 100 MHz in the biquads, model bench blocks).
 
-Attempts on row model_fc, ``signoff sim signoff/reef_delay.toml model --corner tt``:
+Attempts on row model_fc, each ``signoff sim signoff/reef_delay.toml model --corner C``:
 
 1. Each block fitted as in the sections bench, on the complex response with a pure delay
-   from 1 MHz to 1.5 f0: the model read 99.21 MHz against the transistors' 101.84 MHz,
-   -2.58 %. The product of the blocks' own measured responses gave 101.48 MHz (-0.36 %),
-   so the blocks were right and the fit lost 2.2 %: the pure delay cannot carry the
+   from 1 MHz to 1.5 f0: the model read 99.21 MHz against the transistors' 101.84 MHz at
+   tt, -2.58 %. The product of the blocks' own measured responses gave 101.48 MHz (-0.36
+   %), so the blocks were right and the fit lost 2.2 %: the pure delay cannot carry the
    biquads' excess phase, and the fit traded magnitude for phase, 0.05 to 0.09 dB low at
    100 MHz in each biquad.
-2. Magnitude only, from 1 MHz (S1 from 2 MHz, above the servo's high-pass corner) to each
-   block's design f0, which holds the passband and the corner: +0.36 % at tt, and with
-   the same fit -0.06 % at ss_cold, -0.36 % at ss_hot and +1.32 % at ff_cold (first model
-   bench runs, before the servo's level shift below).
+2. Magnitude only, from 1 MHz (S1 from 2 MHz) to each block's design f0, which holds the
+   passband and the corner: +0.36 % at tt, -0.06 % at ss_cold, -0.36 % at ss_hot and +1.32
+   % at ff_cold. With sec4's switched branches redrawn (the rtune sweep below) and the
+   servo's new cascode bias, the trimmed codes moved and the same fit read +1.32 % at tt
+   and +2.60 % at ff_cold, while the products of the blocks' measured responses stayed
+   within 0.7 % of the transistors. Each block's fit was within 0.03 dB up to 150 MHz; the
+   difference was S1's block response, which the servo loop lifts by 0.12 dB at 1 MHz at
+   ff_cold, where fc's reference gain is read. A pure integrator gives no lift there: the
+   servo's own response, 1/lowpass - 1/response of the S1 block, showed a second pole at
+   0.63 to 1.13 MHz (the sense filter and the amplifier), which turns the loop's phase
+   toward positive feedback near 1 MHz.
+3. The servo module carries that pole after its integrator, fitted with the rate from the
+   S1 block's response between 1 kHz and 1.5 MHz: +0.20 % at tt, +0.27 % at ss_cold, -0.18 %
+   at ss_hot and -0.03 % at ff_cold.
+
+The servo's systematic offset
+-----------------------------
 
 The first S1 block had the servo sense S1's outputs directly, at 0.30 V, where in the
 filter it senses the pins at 0.59 V. Its input pair then sat 0.15 V lower, which left the
-integrator's output-side PMOS at the edge of saturation at ss_hot (0.11 V of Vds in weak
-inversion at 85 C): the servo held 6.75 mV of offset, and the model's HD2 at 400 mVpp read
--45.0 dBc at ss_hot. Two DC sources in series with the servo's inputs now stand for the
-output stage's level shift, as the S4 block's output stage makes it, and the offset at
-ss_hot is 5.2 mV (model HD2 -47.4 dBc). That 5.2 mV is the servo's own systematic offset
-at ss_hot, and it is in the transistor filter too: the hd3 bench at ss_hot (``signoff sim
-signoff/reef_delay.toml hd3 --corner ss_hot``) reads HD2 -45.7 dBc with nominal devices,
-which the section's cubic terms make from a DC difference at their inputs (3 a3 Vdc A / 2
-a section, the four in phase). It stands in signoff/pending as servo_offset_ss_hot.
+integrator's output-side PMOS at the edge of saturation at ss_hot: the servo held 6.75 mV
+of offset, and the model's HD2 at 400 mVpp read -45.0 dBc at ss_hot. Two DC sources in
+series with the servo's inputs now stand for the output stage's level shift, as the S4
+block's output stage makes it.
 
-Model against transistors, HD3 at 400 mVpp, 25 MHz (model bench against the hd3 bench, at
-the same corner): tt -41.3 against -39.6 dBc, ss_cold -26.0 against -26.6, ss_hot -29.05
-against -28.9, ff_cold -47.9 against -45.3.
+With that, the servo still held 5.2 mV at ss_cold and at ss_hot with nominal devices,
+and the model's HD2 read -44.7 dBc at ss_cold and -47.4 dBc at ss_hot: the sections' cubic
+terms turn a DC difference at their inputs into HD2 (3 a3 Vdc A / 2 a section, the four in
+phase). The transistor filter shows it too: the hd3 bench at ss_hot (``signoff sim
+signoff/reef_delay.toml hd3 --corner ss_hot``) read HD2 -45.7 dBc. Cause: the mirror
+under the integrator's pair had its diode half at its own Vgs and its other half under a
+cascode from a fixed bias, 0.12 V lower at ss_cold, so the halves ran at different Vds.
+
+1. A low-voltage cascode on both halves: 0.58 mV at ss_cold (HD2 -71.1 dBc), but at ss_hot
+   the diode's Vgs is only 0.10 V in weak inversion and leaves no room for a cascode under
+   it (9 mV of Vds), 6.7 mV (HD2 -45.2 dBc). Reverted.
+2. The cascode's gate from a copy of the tail current through a replica of the diode
+   under a replica of the cascode (xn11, xn12), so that the cascoded half's drain follows
+   the diode: -1.6 mV at tt, -1.3 mV at ss_cold, -4.1 mV at ss_hot and -0.9 mV at ff_cold;
+   model HD2 -68.3, -56.0, -49.2 and -80.3 dBc (model bench, the runs of attempt 3 above).
+   Kept.
+
+What remains at ss_hot: both mirror halves run at 0.08 to 0.10 V of Vds in weak inversion
+at 85 C, under 4 UT, where a few mV of Vds still move their current. A mirror at a higher
+current density with the same area (2.5/16 um instead of 10/4 um) would put both in
+saturation at every corner; it is not built.

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit work, by reading and arithmetic, and every
 finding below has a fix in the plan. A second reading of the plan added cases C1 and
 C2. After the first circuit, a review of the revised level plan added R13 to R17, and the
-work on every corner, mismatch and the drawn sec4 found R18 to R24. The last column names what covers the finding in this landing: a row of the
+work on every corner, mismatch and the drawn sec4 found R18 to R24, and the work on the
+Verilog-A model found R25 to R28. The last column names what covers the finding in this landing: a row of the
 specification run by ``signoff``, a block bench (``make gm``, ``make sections``,
 ``make dcchart``), a unit test, or the entry of ``signoff/pending`` that holds it open.
 Row figures are from the whole clean-clone ``.ci/run`` (``signoff run
@@ -250,3 +251,45 @@ named bench on the schematic; at tt unless a corner is named.
      - Its sense is brought out as two pins, tied in the top cell, so that the
        stability bench breaks the loop between them.
      - Row loop_pm at every corner (stability, loop f).
+   * - R25
+     - The model's sections fitted on their complex response with a pure delay, as
+       in the sections bench, trade magnitude for phase: the model's fc read 2.58 %
+       below the transistors' at tt, near the 3 % of row model_fc.
+     - serious
+     - Each block is fitted on its magnitude alone, from 1 MHz to its design f0; the
+       output stage's pole is carried (without it the model reads 1.8 to 2.7 % high);
+       the excess delay is not.
+     - Row model_fc at every corner (model bench). Unit tests: a biquad with known
+       w0, Q and gain under a delay, a first-order block, and bad inputs
+       (tests/test_model.py).
+   * - R26
+     - The servo loop lifts the filter's gain near 1 MHz, where fc's reference gain is
+       read (0.12 dB at ff_cold); a servo modelled as a pure integrator misses it, and
+       the model's fc read 2.60 % high at ff_cold.
+     - serious
+     - The servo module carries a pole after its integrator (0.63 to 1.13 MHz), fitted
+       with its rate from the S1 block's response between 1 kHz and 1.5 MHz.
+     - Row model_fc at ff_cold (model bench). Unit test: a servo with known rate and
+       pole around a low-pass block.
+   * - R27
+     - The servo's mirror had its diode half at its own Vgs and the other half under a
+       cascode from a fixed bias, so the halves ran at different Vds: 5.2 mV of output
+       offset at ss_cold and ss_hot with nominal devices, which the sections' cubic
+       terms turn into HD2 (-45.7 dBc at ss_hot in the transistor hd3 bench, -44.7 dBc
+       from the model at ss_cold).
+     - serious
+     - The cascode's gate comes from a copy of the tail current through replicas of
+       the diode and the cascode. 4.1 mV remain at ss_hot, where the mirror runs under
+       4 UT of Vds (design notes, the servo's systematic offset).
+     - Project row model_hd2 at every corner (model bench, nominal devices); the hd3
+       bench prints the transistors' hd2_dbc; stretch row hd2_mismatch; the planted
+       fault tests/faults/s3_r3_half.patch must fail model_hd2.
+   * - R28
+     - The model's S1 block first had the servo sense S1's outputs at 0.30 V, 0.29 V
+       below its level in the filter, which pushed its integrator's PMOS to the edge of
+       saturation and read 6.75 mV of offset at ss_hot that the filter does not have.
+     - minor
+     - Two DC sources in series with the servo's inputs stand for the output stage's
+       level shift, taken from the S4 block's output stage in the same bench.
+     - Model bench: the servo's offset and rate at every corner are printed with the
+       block parameters.

@@ -208,7 +208,7 @@ def run_blocks_tran(env, ctune, rtune, amplitudes, name="blocks_tran"):
     period = 1 / TONE
     stop = (LEAD + PERIODS * len(LEVELS)) * period
     step = period / POINTS
-    control = [f"tran {step:.6g} {stop:.6g} 0 {step:.6g}"]
+    control = [f"tran {step:.12g} {stop + step:.12g} 0 {step:.12g}"]
     control += [f"let {label} = {expr}" for label, expr in VECTORS]
     control += [f"wrdata {name}.txt {' '.join(label for label, _ in VECTORS)}"]
     bench.simulate(env, name, f"the model's blocks at ctune {ctune:03b}, rtune {rtune:03b}: stepped tones",
@@ -429,7 +429,7 @@ def model_tone(folder, params, tones, name="model_tran", periods=8, settle=20, p
     source = f"bip inp 0 v = {terms}\nbin inn 0 v = -({terms})"
     step = 1 / f0 / points
     stop = (settle + periods) / f0
-    control = "\n".join([f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", "let vo = v(outp) - v(outn)",
+    control = "\n".join([f"tran {step:.12g} {stop + step:.12g} 0 {step:.12g}", "let vo = v(outp) - v(outn)",
                          f"wrdata {name}.txt vo"])
     simulate_model(folder, name, "model filter: tones", model_netlist(params, source), control)
     table = measure.read_table(folder / f"{name}.txt", columns=2)

@@ -50,9 +50,22 @@ def small_signal(work, params):
 
 
 def hd3_at(work, params, freq, gain, tone, output_pp, name):
-    t, vo, out = model.tone_at_output(work / name, params, freq, gain, tone, output_pp)
+    """(output Vpp, HD3, HD2), or (None, reason, None) where the model cannot reach the
+    amplitude: a failure is recorded, not dropped."""
+    try:
+        t, vo, out = model.tone_at_output(work / name, params, freq, gain, tone, output_pp)
+    except measure.MeasureError as error:
+        return None, str(error), None
     levels = measure.harmonics_dbc(t, vo, tone, orders=(2, 3))
     return 2 * out, levels[3], levels[2]
+
+
+def cells(point, target):
+    """Table cells of one point: output, HD3, HD2; a miss names what the model read."""
+    out, h3, h2 = point
+    if out is None:
+        return [f"{target * 1e3:.0f} not reached ({h3})", "-", "-"]
+    return [f"{out * 1e3:.0f}", f"{h3:.1f}", f"{h2:.1f}"]
 
 
 def iip3(work, params, freq, gain, tone_out):
@@ -106,7 +119,11 @@ def write_rst(runs, command):
         f"   {command}",
         "",
         "Each model's corner frequency against the transistors' at the same corner and codes is the",
-        "row model_fc; HD3 of the transistor filter at 400 mVpp, 25 MHz is the row hd3.",
+        "row model_fc; HD3 of the transistor filter at 400 mVpp, 25 MHz is the row hd3. The model's",
+        "distortion is a static polynomial at each section's input, fitted at 25 MHz, so its HD3",
+        "against frequency moves only with the sections' gains and the response at the harmonics;",
+        "the transistors' own dependence on frequency is not in it. A point that the model cannot",
+        "reach is written down with what it read.",
         "",
     ]
     for run in runs:
@@ -116,11 +133,10 @@ def write_rst(runs, command):
                   f" the model's fc is {run['fc_error']:+.2f} % from the transistors'.", "",
                   "HD3 and HD2 against output amplitude, 25 MHz:", "",
                   table(["output (mVpp)", "HD3 (dBc)", "HD2 (dBc)"],
-                        [[f"{o * 1e3:.0f}", f"{h3:.1f}", f"{h2:.1f}"] for o, h3, h2 in run["amplitude"]]),
+                        [cells(point, a) for point, a in zip(run["amplitude"], AMPLITUDES)]),
                   "", "HD3 against frequency, 400 mVpp output:", "",
                   table(["tone (MHz)", "output (mVpp)", "HD3 (dBc)"],
-                        [[f"{f / 1e6:.0f}", f"{o * 1e3:.0f}", f"{h3:.1f}"]
-                         for f, (o, h3, _) in zip(FREQUENCIES, run["frequency"])]),
+                        [[f"{f / 1e6:.0f}"] + cells(point, 0.4)[:2] for f, point in zip(FREQUENCIES, run["frequency"])]),
                   "", "Two tones at 20 and 21 MHz, IM3 at 19 and 22 MHz (the larger taken):", "",
                   table(["a tone (mVpp out)", "IM3 (dBc)", "IIP3 (mV peak diff.)", "OIP3 (mV peak diff.)"],
                         [[f"{x['out_vpp'] * 1e3:.0f}", f"{x['im3_dbc']:.1f}", f"{x['iip3_v'] * 1e3:.0f}",
@@ -135,8 +151,8 @@ def plot(runs, path):
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(5.2, 3.4), dpi=100)
     for run in runs:
-        ax.plot([o * 1e3 for o, _, _ in run["amplitude"]], [h for _, h, _ in run["amplitude"]], "o-",
-                label=run["corner"])
+        points = [(o, h) for o, h, _ in run["amplitude"] if o is not None]
+        ax.plot([o * 1e3 for o, _ in points], [h for _, h in points], "o-", label=run["corner"])
     ax.axhline(-42, color="k", lw=0.8, ls="--", label="limit at 400 mVpp")
     ax.axvline(400, color="k", lw=0.5, ls=":")
     ax.set_xlabel("output, mVpp differential (25 MHz)")

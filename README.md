@@ -78,7 +78,7 @@ with the attempts on the unmet rows, in `doc/design_notes.rst`.
 
 ## Using it
 
-You need ngspice, KLayout (with its Python module), the IHP SG13G2 PDK under `$PDK_ROOT`,
+You need ngspice, KLayout (with its Python module), OpenVAF, the IHP SG13G2 PDK under `$PDK_ROOT`,
 Python 3 with venv, and `signoff`, the sign-off tool of this project. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
 pending list.
@@ -87,7 +87,9 @@ pending list.
 |---|---|
 | `make sim` | trims and simulates the filter at tt, and plots its response and group delay to `doc/response_tt.png` |
 | `make test` | runs the unit tests of the measurement package |
-| `make check` | the test command: `make test`, `make layout`, then `signoff run signoff/sec4.toml` (sec4 drawn: DRC, LVS, its offset row and the planted layout fault) and `signoff run signoff/reef_delay.toml` whole |
+| `make check` | the test command: `make test`, `make layout`, `make osdi`, then `signoff run signoff/sec4.toml` (sec4 drawn: DRC, LVS, its offset row and the planted layout fault) and `signoff run signoff/reef_delay.toml` whole |
+| `make osdi` | compiles the Verilog-A model (`model/*.va`) with OpenVAF into `build/osdi/` |
+| `make records` | long records from the model (outside CI): the model bench at the four corners, then HD3 against amplitude and frequency and the two-tone IIP3, written to `doc/model_records.rst` and `doc/hd3_amplitude.png`; `make -j4 records` runs the corners side by side |
 | `make layout` | draws sec4 from the kit's PCells into `build/gds/sec4.gds` and its picture `doc/sec4_layout.png` (KLayout) |
 | `make gm`, `make sections`, `make dcchart`, `make b2`, `make hd3sec` | block benches at `CORNER=tt` (or `ss_cold`, `ss_hot`, `ff_cold`, and the crossings `ff_hot_low`, `ss_cold_bcs`, `ff_cold_wcs`) |
 | `make levels` | the DC chart at the five corners of the level plan, written to `doc/levels_table.rst` |
@@ -111,10 +113,11 @@ each section alone to 400 mVpp differential at 25 MHz for its own HD3.
 |---|---|
 | `cells/` | one SPICE subcircuit per block; the banks are written by `tools/gen_banks.py` |
 | `benches/` | the sign-off benches (decks and Python command benches) and `blocks/` |
-| `reefdelay/` | measurement package, trim rule and bench plumbing |
+| `reefdelay/` | measurement package, trim rule, bench plumbing and the model's block benches and fits |
+| `model/` | the Verilog-A model: first-order section, biquad and offset servo |
 | `signoff/` | sign-off configuration, the locked rows and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | review table, design notes, DC charts, level table, crossings and plots |
-| `tools/` | bank and deck generators, the block-bench runner and the sec4 layout script |
+| `tools/` | bank and deck generators, the block-bench runner, the sec4 layout script, the model's long records and the datasheet plots |
 
 The measurement package uses numpy and scipy, and its tests use pytest.
