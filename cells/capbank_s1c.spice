@@ -1,7 +1,7 @@
 * capbank_s1c: switched cmim bank, written by tools/gen_banks.py
 .subckt capbank_s1c top b0 b1 b2 vss
 * fixed part
-xc0 top vss cap_cmim w=9.69u l=9.69u
+xc0 top vss cap_cmim w=9.25u l=9.25u
 
 * unit 0, 32.7 fF
 xc1 top p0 cap_cmim w=4.62u l=4.62u

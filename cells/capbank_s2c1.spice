@@ -1,7 +1,7 @@
 * capbank_s2c1: switched cmim bank, written by tools/gen_banks.py
 .subckt capbank_s2c1 top b0 b1 b2 vss
 * fixed part
-xc0 top vss cap_cmim w=6.28u l=6.28u
+xc0 top vss cap_cmim w=5.99u l=5.99u
 
 * unit 0, 13.8 fF
 xc1 top p0 cap_cmim w=2.98u l=2.98u

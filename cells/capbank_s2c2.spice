@@ -1,7 +1,7 @@
 * capbank_s2c2: switched cmim bank, written by tools/gen_banks.py
 .subckt capbank_s2c2 top b0 b1 b2 vss
 * fixed part
-xc0 top vss cap_cmim w=10.25u l=10.25u
+xc0 top vss cap_cmim w=9.79u l=9.79u
 
 * unit 0, 36.6 fF
 xc1 top p0 cap_cmim w=4.89u l=4.89u

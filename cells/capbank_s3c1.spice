@@ -1,7 +1,7 @@
 * capbank_s3c1: switched cmim bank, written by tools/gen_banks.py
 .subckt capbank_s3c1 top b0 b1 b2 vss
 * fixed part
-xc0 top vss cap_cmim w=7.22u l=7.22u
+xc0 top vss cap_cmim w=6.89u l=6.89u
 
 * unit 0, 18.2 fF
 xc1 top p0 cap_cmim w=3.43u l=3.43u

@@ -1,7 +1,7 @@
 * capbank_s3c2: switched cmim bank, written by tools/gen_banks.py
 .subckt capbank_s3c2 top b0 b1 b2 vss
 * fixed part
-xc0 top vss cap_cmim w=7.14u l=7.14u
+xc0 top vss cap_cmim w=6.82u l=6.82u
 
 * unit 0, 17.8 fF
 xc1 top p0 cap_cmim w=3.39u l=3.39u

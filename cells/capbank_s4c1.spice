@@ -1,7 +1,7 @@
 * capbank_s4c1: switched cmim bank, written by tools/gen_banks.py
 .subckt capbank_s4c1 top b0 b1 b2 vss
 * fixed part
-xc0 top vss cap_cmim w=6.54u l=6.54u
+xc0 top vss cap_cmim w=6.24u l=6.24u
 
 * unit 0, 15.0 fF
 xc1 top p0 cap_cmim w=3.11u l=3.11u

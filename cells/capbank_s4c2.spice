@@ -1,7 +1,7 @@
 * capbank_s4c2: switched cmim bank, written by tools/gen_banks.py
 .subckt capbank_s4c2 top b0 b1 b2 vss
 * fixed part
-xc0 top vss cap_cmim w=3.92u l=3.92u
+xc0 top vss cap_cmim w=3.74u l=3.74u
 
 * unit 0, 5.4 fF
 xc1 top p0 cap_cmim w=1.85u l=1.85u

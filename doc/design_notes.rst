@@ -619,3 +619,23 @@ What remains at ss_hot: both mirror halves run at 0.08 to 0.10 V of Vds in weak 
 at 85 C, under 4 UT, where a few mV of Vds still move their current. A mirror at a higher
 current density with the same area (2.5/16 um instead of 10/4 um) would put both in
 saturation at every corner; it is not built.
+
+Tuning range at ss_hot after the branch redraw
+----------------------------------------------
+
+With sec4's switched branches redrawn, fc before trim fell by about 4.4 %, and the
+clean-clone run at c75d11c trimmed ss_hot at the end of both codes (ctune 000, rtune 000)
+to -4.64 %, 0.36 % inside row fc_error. The fixed part of every capacitor bank was
+lowered (``tools/gen_banks.py``, ``make banks``, then ``make layout``, ``signoff run
+signoff/sec4.toml`` SIGNOFF PASS and the trim bench at each corner named):
+
+=========== ============== ================ ===========
+CAP_FIXED   ss_hot fc      ff_cold fc       tt fc
+=========== ============== ================ ===========
+0.592       -4.64 % (000/000) -1.56 % (111/110) -2.01 %
+0.570       -3.29 % (000/000) -0.56 % (111/110)
+0.540       -1.29 % (000/000) +0.93 % (111/110) +0.70 %
+=========== ============== ================ ===========
+
+0.540 is kept. The banks' parasitics do not scale with the fixed part, so fc at code 000
+rises by less than the bank falls. ss_hot still trims at the end of both codes.

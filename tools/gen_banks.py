@@ -18,8 +18,9 @@ CAPACITORS = {
 }
 
 # fixed part and binary units, as shares of the nominal value; units twice those of the
-# first banks, so that the range reaches ff_cold and ss_hot with the parasitics counted
-CAP_FIXED = 0.592
+# first banks, so that the range reaches ff_cold and ss_hot with the parasitics counted;
+# the fixed part is 0.540, not 0.592, so that ss_hot, which trims at code 000, keeps margin
+CAP_FIXED = 0.540
 CAP_UNITS = (0.136, 0.272, 0.544)
 
 # resistor banks: each resistor is (name, ohm, switch kind); the switch sits at the

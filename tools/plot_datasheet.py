@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 """Datasheet plots.
 
-Reads the spec folder of a signoff run (SPEC holds BENCH/CORNER run folders and
-values.csv) and writes doc/response_corners.png, magnitude and group delay at
+Reads the spec folder of a signoff run (SPEC holds the BENCH/CORNER run folders,
+and offset/tt_sample_N for the mismatch samples) and writes doc/response_corners.png, magnitude and group delay at
 the trimmed codes at every corner, and doc/offset_histogram.png, the offset
 bench's mismatch samples.  Each plot names its run in its corner.
 """
 
 import argparse
-import csv
 import pathlib
 import re
 import sys
@@ -67,13 +66,14 @@ def response_plot(spec, label, out):
 
 
 def offset_plot(spec, label, out):
-    path = spec / "values.csv"
-    if not path.is_file():
-        raise SystemExit(f"{path}: missing")
-    with path.open() as handle:
-        values = [float(row["value"]) for row in csv.DictReader(handle) if row["row"] == "offset"]
+    values = []
+    for log in sorted((spec / "offset").glob("tt_sample_*/run.log")):
+        match = re.search(r"^vos_mv = (\S+)", log.read_text(), re.M)
+        if not match:
+            raise SystemExit(f"{log}: no vos_mv line")
+        values.append(float(match.group(1)))
     if len(values) < 2:
-        raise SystemExit(f"{path}: {len(values)} offset values, the mismatch run needs more")
+        raise SystemExit(f"{spec / 'offset'}: {len(values)} samples, the mismatch run needs more")
     values = numpy.array(values)
     figure, axis = plt.subplots(figsize=(5.2, 3.4))
     axis.hist(values, bins=12, color="tab:blue", alpha=0.8)
