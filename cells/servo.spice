@@ -23,7 +23,7 @@ xn4 vint vcs s2 vss sg13_lv_nmos w=10u l=1u ng=1
 * xn4's gate: a copy of the tail current through a replica of the mirror diode (xn11)
 * under a replica of the cascode (xn12), each at its device's current density, so that
 * xn2's drain sits at da's level at every corner; a fixed bias (vcas) left the halves
-* 0.12 V apart at ss_cold and 0.05 V at ss_hot, and the servo held 5.2 mV of offset
+* 0.12 V apart at ss_cold, and the servo held 5.2 mV of offset there
 xp11 vcs vbp vdd vdd sg13_lv_pmos w=0.5u l=12u ng=1
 xn12 vcs vcs v8 vss sg13_lv_nmos w=20u l=1u ng=1
 xn11 v8 v8 vss vss sg13_lv_nmos w=20u l=4u ng=1

@@ -171,7 +171,13 @@ def main():
                         help="model bench run folders (holding model_params.json and command.log)")
     args = parser.parse_args()
     runs = [record(folder.resolve()) for folder in args.folders]
-    command = "make records  # python3 tools/model_records.py " + " ".join(str(f) for f in args.folders)
+    import subprocess
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "model", "reefdelay", "benches"],
+                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    command = (f"make records  # at commit {commit}{' with local changes' if dirty else ''}:"
+               " python3 tools/model_records.py " + " ".join(str(f) for f in args.folders))
     write_rst(runs, command)
     plot(runs, ROOT / "doc" / "hd3_amplitude.png")
 
