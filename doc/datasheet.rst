@@ -116,6 +116,25 @@ Figures at every corner
 
 .. include:: datasheet_rows.rst
 
+Rows not met
+------------
+
+Write these into your own budget; each stands in the project's pending list with its
+reasons and attempts (design notes):
+
+- passband_gain: the gain at 1 MHz is +0.21 dB at tt but -3.83 dB at ss_cold, -3.06 dB at
+  ss_hot and +2.18 dB at ff_cold, against 0 dB within 0.5 dB. The common-gate devices'
+  r_x and the followers' gains move over the corners; no gain trim is built.
+- hd3: -40.5 dBc at tt, -27.6 dBc at ss_cold and -29.1 dBc at ss_hot at 400 mVpp, 25 MHz,
+  against -42 dBc; met at ff_cold (-45.2 dBc). At tt the limit holds up to about 390 mVpp
+  (model records).
+- Stretch rows, printed and not met: HD2 under mismatch -24.3 dBc at 3 sigma of 30 samples
+  (model), against -45 dBc: the offsets of the servo and the sections meet the sections'
+  cubic terms; input-referred noise 99 to 180 nV/rtHz at 10 MHz, against 60 nV/rtHz.
+
+ss_hot trims at the end of both codes (ctune 000, rtune 000), so the tuning range has no
+room left there.
+
 Plots
 -----
 

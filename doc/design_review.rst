@@ -5,7 +5,9 @@ The plan was reviewed before any circuit work, by reading and arithmetic, and ev
 finding below has a fix in the plan. A second reading of the plan added cases C1 and
 C2. After the first circuit, a review of the revised level plan added R13 to R17, and the
 work on every corner, mismatch and the drawn sec4 found R18 to R24, and the work on the
-Verilog-A model found R25 to R28. The last column names what covers the finding in this landing: a row of the
+Verilog-A model found R25 to R28. The figures of R1 to R24 are from the run at 89315f5
+unless another commit is named; those of R25 to R28 from the model bench runs named in the
+design notes and the clean-clone run at ddaa797. The last column names what covers the finding in this landing: a row of the
 specification run by ``signoff``, a block bench (``make gm``, ``make sections``,
 ``make dcchart``), a unit test, or the entry of ``signoff/pending`` that holds it open.
 Row figures are from the whole clean-clone ``.ci/run`` (``signoff run
@@ -186,9 +188,10 @@ named bench on the schematic; at tt unless a corner is named.
        end.
      - DC chart switch overdrive at every corner (S1's RL switches 0.117 V at
        ff_cold and 0.143 V at ss_cold, below 150 mV). The trim bench prints fc and the
-       1 MHz gain of every ctune and rtune code; with the drawn sec4 fc rises from rtune
-       011 to 100 and the gain spans 0.12 to 1.06 dB over the rtune sweep (pending
-       rtune_monotonic and rtune_gain_spread).
+       1 MHz gain of every ctune and rtune code; with the drawn sec4's switched branches
+       beside their switches, fc falls at every rtune step at every corner (clean-clone
+       run at c75d11c), and the gain spans 0.14 to 1.06 dB over the rtune sweep (pending
+       rtune_gain_spread).
    * - R18
      - The mismatch bench of T0 held each half's X node at the level of another
        instance with its own mismatch draw, and took the two injections from two

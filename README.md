@@ -22,48 +22,58 @@ ctune[2:0], rtune[2:0] -> tunedrv -> capacitor banks and resistor banks
 ## Results
 
 Revised level plan, with sec4 drawn (`tools/sec4_layout.py`, one cluster of rows per
-integrating node, 101,780 um2) and simulated extracted (capacitance only) in every row;
-the other blocks are simulated from their schematics (`cells/*.spice`, with estimated
-wire loads). Codes are chosen by the trim rule at each corner. Every figure was printed
-by the whole `signoff run signoff/reef_delay.toml` of the clean-clone `.ci/run` at
-commit 89315f5, bench named in the table. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V,
--40 C, wcs passives), ss_hot (1.08 V, 85 C, wcs), ff_cold (1.32 V, -40 C, bcs).
+integrating node, switched branches drawn beside their switches, 93,997 um2) and simulated
+extracted (capacitance only) in every row; the other blocks are simulated from their
+schematics (`cells/*.spice`, with estimated wire loads). Codes are chosen by the trim rule
+at each corner. Every figure was printed by the whole `signoff run signoff/reef_delay.toml`
+of the clean-clone `.ci/run` at commit ddaa797, bench named in the table; the model rows
+come from the Verilog-A model with parameters from block simulations of the same run.
+Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 85 C,
+wcs), ff_cold (1.32 V, -40 C, bcs). The datasheet (`doc/datasheet.rst`) has every row with
+its margin, and the trim sweeps.
 
 | Row | Limit | Bench | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
-| function_tt (dB) | -1 to 1 | function | +0.02 | | | | met |
-| function_stop (dB) | at least 40 | function | 56.0 | 61.4 | 53.6 | 58.4 | met |
-| fc_error (%) | within 5 | trim | +1.84 | +1.93 | +3.69 | -2.62 | met |
-| fc_untrimmed (%) | reported | trim | +3.9 | -2.8 | -29.0 | +51.7 | stretch |
-| gd_ripple (%) | at most 5 | trim | 3.29 | 4.62 | 3.33 | 3.39 | met |
-| passband_gain (dB) | within 0.5 | trim | +0.18 | -4.03 | -3.07 | +2.17 | missed away from tt |
-| hd3 (dBc) | at most -42 | hd3 | -40.0 | -26.6 | -28.9 | -45.3 | missed but at ff_cold |
-| offset (mV, 3 sigma, 30 samples) | within 15 | offset | -4.9 to +6.6 | | | | met |
-| loop_pm (deg, worst loop) | at least 55 | stability | 79.5 | 77.7 | 83.2 | 74.0 | met |
+| function_tt (dB) | -1 to 1 | function | +0.06 | | | | met |
+| function_stop (dB) | at least 40 | function | 53.0 | 58.6 | 50.8 | 54.4 | met |
+| fc_error (%) | within 5 | trim | +0.70 | +0.28 | -1.29 | +0.93 | met |
+| fc_untrimmed (%) | reported | trim | -1.9 | -7.6 | -31.7 | +43.4 | stretch |
+| gd_ripple (%) | at most 5 | trim | 2.11 | 3.38 | 1.57 | 2.07 | met |
+| passband_gain (dB) | within 0.5 | trim | +0.21 | -3.83 | -3.06 | +2.18 | missed away from tt |
+| hd3 (dBc) | at most -42 | hd3 | -40.5 | -27.6 | -29.1 | -45.2 | missed but at ff_cold |
+| offset (mV, 3 sigma, 30 samples) | within 15 | offset | -7.6 to +3.8 | | | | met |
+| loop_pm (deg, worst loop) | at least 55 | stability | 79.5 | 77.8 | 83.2 | 74.1 | met |
 | pf_loop_gain | at most 0.8 | stability | 0.57 | 0.56 | 0.53 | 0.65 | met |
-| pf_loop_gain_mismatch (30 samples, project row) | at most 0.8 | pfloop | 0.66 | | | | met |
-| startup (us, 10 us ramp) | at most 20 | startup | 9.99 | 10.3 | 10.9 | 10.7 | met |
+| pf_loop_gain_mismatch (30 samples, project row) | at most 0.8 | pfloop | 0.63 | | | | met |
+| startup (us, 10 us ramp) | at most 20 | startup | 9.98 | 10.4 | 10.7 | 10.6 | met |
 | power (mW) | at most 24 | power | 20.1 | | | | met |
+| model_fc (%, model against transistors) | within 3 | model | +0.20 | +0.17 | -0.16 | -0.02 | met |
+| model_hd2 (dBc, model, nominal devices, project row) | at most -45 | model | -67.5 | -56.6 | -49.2 | -80.4 | met |
+| hd2_mismatch (dBc, model, 3 sigma, 30 samples) | at most -45 | hd2 | -24.3 | | | | stretch, unmet |
 | noise (nV/rtHz) | at most 60 | noise | 131 | 140 | 180 | 99 | stretch, unmet |
 | sec4 vos (mV, `signoff/sec4.toml`) | within 3 | sec4_row | 0.00 | 0.00 | | 0.00 | met (extracted sec4 alone) |
 
-The rows that are not met, and every part not built yet (the Verilog-A model and its
-fault), are listed with their reasons in `signoff/pending`. The clean-clone `.ci/run` at
-89315f5, with an empty HOME, took 14 min 16 s of wall time on 8 cores and ended
-`SIGNOFF OPEN` (every failure on the pending list; the planted fault of R9 caught);
-`signoff run signoff/sec4.toml` ended `SIGNOFF PASS`. The stability bench holds six
-whole-filter copies, each with the extracted sec4, and runs on ngspice's KLU solver: 1 to
-4 minutes a corner where the sparse solver took 16 minutes or more (design notes,
-stability bench time-out with the drawn sec4). fc_error and gd_ripple are met since the
-capacitor banks' binary units were doubled and S4's banks were refit for the clustered
-floorplan (design notes, tuning range at ff_cold; drawn sec4). The level plan and its
-table at five corners are in `doc/levels.rst`; the crossings in `doc/crossings.rst`
-(from an earlier commit, before these two changes); the design failures met on the way,
-with the attempts on the unmet rows, in `doc/design_notes.rst`.
+The rows that are not met, and every part not built yet, are listed with their reasons in
+`signoff/pending`. The clean-clone `.ci/run` at ddaa797, with an empty HOME, took 17 min
+54 s of wall time on 8 cores and ended `SIGNOFF OPEN` (every failure on the pending list,
+12 of 14 items met; both planted circuit faults caught: R9's on pf_loop_gain, and the
+model's, one half's R3 of S3 drawn longer, on model_hd2);
+`signoff run signoff/sec4.toml` ended `SIGNOFF PASS` with its layout fault caught.
+
+The Verilog-A model (`model/`, compiled by OpenVAF) carries each section's w0, Q, gain, a2,
+a3 and offset and the offset servo's rate and pole, all fitted by the model bench from block
+simulations at the corner and trimmed codes of the same run (design notes, the Verilog-A
+model). Its long records (HD3 against amplitude and frequency, two-tone IIP3) are in
+`doc/model_records.rst` (`make records`, outside CI). HD2 under mismatch is far from its
+stretch limit: the servo's and the sections' offsets meet the sections' cubic terms. The
+level plan and its table at five corners are in `doc/levels.rst`; the crossings in
+`doc/crossings.rst` (run at 89759f5, before the capacitor banks' fixed part was lowered);
+the design failures met on the way, with the attempts on the unmet rows, in
+`doc/design_notes.rst`.
 
 ![sec4 layout](doc/sec4_layout.png)
 
-![Response at tt](doc/response_tt.png)
+![Response at every corner](doc/response_corners.png)
 
 ## Ports
 
