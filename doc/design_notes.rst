@@ -629,13 +629,13 @@ to -4.64 %, 0.36 % inside row fc_error. The fixed part of every capacitor bank w
 lowered (``tools/gen_banks.py``, ``make banks``, then ``make layout``, ``signoff run
 signoff/sec4.toml`` SIGNOFF PASS and the trim bench at each corner named):
 
-=========== ============== ================ ===========
-CAP_FIXED   ss_hot fc      ff_cold fc       tt fc
-=========== ============== ================ ===========
-0.592       -4.64 % (000/000) -1.56 % (111/110) -2.01 %
-0.570       -3.29 % (000/000) -0.56 % (111/110)
-0.540       -1.29 % (000/000) +0.93 % (111/110) +0.70 %
-=========== ============== ================ ===========
+=========== ================== ================== =======
+CAP_FIXED   ss_hot fc          ff_cold fc         tt fc
+=========== ================== ================== =======
+0.592       -4.64 % (000/000)  -1.56 % (111/110)  -2.01 %
+0.570       -3.29 % (000/000)  -0.56 % (111/110)
+0.540       -1.29 % (000/000)  +0.93 % (111/110)  +0.70 %
+=========== ================== ================== =======
 
 0.540 is kept. The banks' parasitics do not scale with the fixed part, so fc at code 000
 rises by less than the bank falls. ss_hot still trims at the end of both codes.

@@ -14,6 +14,7 @@ import json
 import math
 import pathlib
 import re
+import subprocess
 import sys
 
 import numpy
@@ -171,7 +172,6 @@ def main():
                         help="model bench run folders (holding model_params.json and command.log)")
     args = parser.parse_args()
     runs = [record(folder.resolve()) for folder in args.folders]
-    import subprocess
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "model", "reefdelay", "benches"],
