@@ -71,7 +71,7 @@ decks:
 # block benches (design aids, no rows): make gm CORNER=ss_cold
 blocks: gm sections dcchart
 
-gm sections dcchart b2 hd3sec: $(PYTHON)
+gm sections dcchart b2 hd3sec gain: $(PYTHON)
 	$(PYTHON) tools/blocks.py $@ --corner $(CORNER)
 
 # level table at the five corners of the level plan, into doc/levels_table.rst

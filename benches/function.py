@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""function: the whole filter filtering, transient, at the trimmed codes.
-
-Trim, then a 10 MHz and a 400 MHz tone of 200 mVpp differential each at the
-source.  A coherent FFT over two periods of 10 MHz (after 300 ns of
-settling) gives each tone's gain from the input pins to the output pins.
-Prints pass_gain_db (10 MHz tone gain) and stop_atten_db (10 MHz gain minus
-400 MHz gain).
-"""
+"""Whole-filter function bench."""
 
 import math
 import pathlib

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""hd2: HD2 of the model filter under this sample's mismatch.
-
-Simulate the blocks under the sample's mismatch at the reset codes (ctune 011,
-rtune 100), fit each one's w0, Q, gain, a2, a3 and offset, and run the model
-filter's spectrum at 400 mVpp differential output, 25 MHz.  Prints hd2_dbc
-(stretch row hd2_mismatch, which takes 3 sigma over the samples) and the
-model's HD3 beside it.  The figure comes from the model.
-"""
+"""Model HD2 under mismatch."""
 
 import pathlib
 import sys

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""model: the Verilog-A filter against the transistors.
-
-Trim the transistor filter and read its fc at the trimmed codes; simulate the
-blocks at the same corner and codes and fit each one's w0, Q, gain, a2, a3 and
-offset; run the model filter's .ac with those parameters and print
-fc_error_pct, the model's fc against the transistors' (row model_fc).  Also
-prints, from the model, HD3 and HD2 at 400 mVpp differential output, 25 MHz.
-"""
+"""Model against the transistors."""
 
 import pathlib
 import sys

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""trim: the trim rule, then the whole filter's response at the chosen codes.
-
-Prints fc_error_pct, fc_untrimmed_error_pct, gd_ripple_pct and gain_db.
-fc is read 3.01 dB below the gain at 1 MHz; the ripple is
-(max - min)/(max + min) of the group delay over 0.3 fc to fc.
-"""
+"""Trim bench."""
 
 import pathlib
 import sys

@@ -1,12 +1,4 @@
-"""Simulation plumbing shared by the command benches, and the trim rule.
-
-Every bench drives the input pins through 50 ohm a side from a source at
-0.60 V common mode, loads each output with 1 pF and 10 kohm, sinks ibias
-from a 100 uA current source and drives the code pins at 0 or vdd.  A
-bench run by signoff reads SIGNOFF_HEADER (models, corner), SIGNOFF_NETLIST
-(the leaf cells) and SIGNOFF_DIR (its run folder); the sections and the
-top cell come from cells/.  Any ngspice failure raises SimulationError.
-"""
+"""Bench plumbing and the trim rule."""
 
 import os
 import pathlib

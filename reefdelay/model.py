@@ -1,13 +1,4 @@
-"""Behavioural model of the filter.
-
-Block benches give each section's parameters at one corner and code: the first
-section with the offset servo closed around it, the biquads S2 to S4 and the
-output stage, each driven through a source resistance at its own input level and
-loaded by its next stage.  One .ac (with the operating point) gives the linear
-fit and the offsets, one transient at stepped amplitudes gives a2 and a3.  The
-model filter is the Verilog-A modules of model/, compiled by OpenVAF into
-build/osdi, with those parameters.
-"""
+"""Behavioural model of the filter."""
 
 import json
 import subprocess

@@ -1,11 +1,4 @@
-"""Fit each section's measured response to its design form.
-
-A first-order section is K / (1 + s/w0) and a biquad is
-K w0^2 / (s^2 + s w0/Q + w0^2); each carries a pure delay tau whose phase
-at w0, w0 tau, is the section's excess phase.  The fit runs on complex
-data from 1 MHz to 1.5 times the design f0, least squares on the
-logarithm of the ratio so that gain and phase weigh alike.
-"""
+"""Section fits."""
 
 import numpy as np
 from scipy.optimize import least_squares

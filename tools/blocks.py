@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""Block benches: design aids that carry no row of the specification.
-
-    python3 tools/blocks.py BENCH [--corner NAME]
-    python3 tools/blocks.py levels
-    python3 tools/blocks.py crossings
-
-Writes build/blocks/CORNER/BENCH/, with a header of the corner's device
-models (the locked corner table, plus the crossing corners of
-signoff/crossings.toml) and every cell netlist, runs the deck
-benches/blocks/BENCH.sp there with ngspice, and prints what the bench
-measures.  levels runs dcchart at the five corners of the level plan and
-writes doc/levels_table.rst.  crossings runs gm, dcchart and sections, and
-the whole filter's trim through signoff, at ss_cold and each crossing corner,
-and writes doc/crossings.rst with every figure, failures too.  A failed
-simulation or an unreadable output is an error, except in crossings, which
-records it.
-"""
+"""Block benches."""
 
 import argparse
 import concurrent.futures
@@ -75,12 +59,14 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
-def run(bench, corner, folder="blocks"):
+def run(bench, corner, folder="blocks", extra=None):
     deck = ROOT / "benches" / "blocks" / f"{bench}.sp"
     work = ROOT / "build" / folder / corner / bench
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
+    for name, text in (extra or {}).items():
+        (work / name).write_text(text)
     pdk = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     shutil.copy(pdk / ".spiceinit", work / ".spiceinit")
     (work / "header.sp").write_text(header(corner))
@@ -517,6 +503,34 @@ def crossings():
         print(f"crossings: failed runs: {', '.join(failed)}")
 
 
+def codes_deck(ctune, rtune, vdd):
+    """The code pins' sources for a deck, each bit at 0 or vdd."""
+    lines = [f"* codes ctune {ctune:03b}, rtune {rtune:03b}, written by tools/blocks.py"]
+    for name, code in (("ctune", ctune), ("rtune", rtune)):
+        for bit in range(3):
+            lines.append(f"v{name}{bit} {name}{bit} 0 {vdd if code >> bit & 1 else 0}")
+    return "\n".join(lines) + "\n"
+
+
+def gain(args):
+    """Each stage's 1 MHz gain inside the filter at the trimmed codes, with its budget terms."""
+    ctune, rtune = args.ctune, args.rtune
+    if ctune is None or rtune is None:
+        print(f"gain: trim rule at {args.corner} (signoff sim, extracted sec4)", flush=True)
+        figures, record = run_trim(args.corner)
+        ctune, rtune = int(figures["ctune_code"]), int(figures["rtune_code"])
+        print(f"gain: trimmed codes ctune {ctune:03b}, rtune {rtune:03b}, "
+              f"trim gain_db = {figures['gain_db']:.4f} ({record['folder']})")
+    vdd = corner_table()[args.corner]["vdd"]
+    _, log = run("gain", args.corner, extra={"codes.sp": codes_deck(ctune, rtune, vdd)})
+    values = printed(log)
+    if not values:
+        sys.exit(f"gain at {args.corner}: nothing printed")
+    print(f"gain: schematic netlists, codes ctune {ctune:03b}, rtune {rtune:03b}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main():
     if sys.argv[1:] == ["levels"]:
         levels()
@@ -525,9 +539,14 @@ def main():
         crossings()
         return
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("bench", choices=["gm", "sections", "dcchart", "b2", "hd3sec"])
+    ap.add_argument("bench", choices=["gm", "sections", "dcchart", "b2", "hd3sec", "gain"])
     ap.add_argument("--corner", default="tt")
+    ap.add_argument("--ctune", type=int, help="gain: capacitor code (default: the trim rule's)")
+    ap.add_argument("--rtune", type=int, help="gain: resistor code (default: the trim rule's)")
     args = ap.parse_args()
+    if args.bench == "gain":
+        gain(args)
+        return
     work, log = run(args.bench, args.corner)
     values = printed(log)
     if args.bench == "sections":

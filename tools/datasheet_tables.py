@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet tables.
-
-Reads a whole `signoff run` of signoff/reef_delay.toml (its report.json, spec/values.csv
-and the trim bench's run folders) and writes doc/datasheet_rows.rst, every row at every
-corner with its limit, figure and margin, and doc/datasheet_trim.rst, fc and gain against
-each code at each corner.  Both files say that they are generated, and by which run.
-"""
+"""Datasheet tables."""
 
 import argparse
 import csv

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Long records from the model.
-
-Reads the parameters that the model bench fitted in each run folder given
-(model_params.json, with its command.log), runs the Verilog-A filter and
-writes doc/model_records.rst and doc/hd3_amplitude.png: HD3 against output
-amplitude (100 to 600 mVpp differential, 25 MHz), HD3 against frequency (5 to
-50 MHz at 400 mVpp) and the two-tone IIP3 (20 and 21 MHz).  Run by
-`make records`, which makes the folders first.
-"""
+"""Long records from the model."""
 
 import argparse
 import json

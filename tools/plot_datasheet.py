@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots.
-
-Reads the spec folder of a signoff run (SPEC holds the BENCH/CORNER run folders,
-and offset/tt_sample_N for the mismatch samples) and writes
-doc/response_corners.png, magnitude and group delay at the trimmed codes at
-every corner, and doc/offset_histogram.png, the offset bench's mismatch
-samples.  Each plot names its run in its title.
-"""
+"""Datasheet plots."""
 
 import argparse
 import pathlib

@@ -1,25 +1,25 @@
-"""sec4 layout from the kit's PCells.
+"""sec4 layout from the kit's PCells."""
 
-make layout runs: klayout -zz -rd out=build/gds/sec4.gds [-rd png=doc/sec4_layout.png] -r tools/sec4_layout.py
-with KLAYOUT_PATH pointing at the kit's klayout folder.
-
-Floorplan: rows of devices stacked bottom to top, each row mirrored about the centre line x = 0 with the
-halves swapped, so that every p-half shape has an n-half twin at -x. Each integrating node has a cluster of
-rows of its own, with its devices nearest the centre line: node 2's at the bottom (C2, then the NMOS row
-with the cascode and B2, then the PMOS row with the fold), node 1's at the top (R4, then the PMOS row with
-the loads, the NMOS row with the common gate and B1, then C1), so that no spine passes a node's capacitor
-row but the cmfb's e (its capacitor rows lie on top). Each transconductor's gate-node devices sit in its
-node's rows; the cmfb, the X sinks and R1/R3 lie between the two clusters. Devices bring their terminals
-to Metal2 bars over themselves, a Metal3 stub per net rises to the row's own Metal4 channel, and a net
-used in several rows climbs between its channels on a Metal5 spine near the centre line. Resistors hang
-from their row's top line with their node ends up; the nodes' tracks lie lowest in each channel with free
-tracks beside them, the lower half alternating from channel to channel. The rtune banks' switched branches
-(R4's, R1's and R3's) are joined inside their rows, bar to bar and to their switches, so that only the
-resistor's two ends and the switches' gates rise from them. Every wire is one straight rectangle.
-"""
 import re
 
 import pya
+
+# Run by make layout: klayout -zz -rd out=build/gds/sec4.gds [-rd png=doc/sec4_layout.png] -r tools/sec4_layout.py
+# with KLAYOUT_PATH pointing at the kit's klayout folder.
+#
+# Floorplan: rows of devices stacked bottom to top, each row mirrored about the centre line x = 0 with the
+# halves swapped, so that every p-half shape has an n-half twin at -x. Each integrating node has a cluster of
+# rows of its own, with its devices nearest the centre line: node 2's at the bottom (C2, then the NMOS row
+# with the cascode and B2, then the PMOS row with the fold), node 1's at the top (R4, then the PMOS row with
+# the loads, the NMOS row with the common gate and B1, then C1), so that no spine passes a node's capacitor
+# row but the cmfb's e (its capacitor rows lie on top). Each transconductor's gate-node devices sit in its
+# node's rows; the cmfb, the X sinks and R1/R3 lie between the two clusters. Devices bring their terminals to
+# Metal2 bars over themselves, a Metal3 stub per net rises to the row's own Metal4 channel, and a net used in
+# several rows climbs between its channels on a Metal5 spine near the centre line. Resistors hang from their
+# row's top line with their node ends up; the nodes' tracks lie lowest in each channel with free tracks beside
+# them, the lower half alternating from channel to channel. The rtune banks' switched branches (R4's, R1's and
+# R3's) are joined inside their rows, bar to bar and to their switches, so that only the resistor's two ends
+# and the switches' gates rise from them. Every wire is one straight rectangle.
 
 NM = 1000                                   # database units per um
 ly = pya.Layout()
