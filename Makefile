@@ -7,8 +7,9 @@ export PDK ?= ihp-sg13g2
 CONFIG := signoff/reef_delay.toml
 SEC4 := signoff/sec4.toml
 CORNER ?= tt
+REV ?= 2
 
-.PHONY: venv sim test check signoff osdi records banks decks blocks gm sections dcchart levels crossings clean
+.PHONY: venv sim test check signoff osdi records banks decks blocks gm sections dcchart levels crossings revision3 clean
 
 # virtual environment with the measurement package's dependencies
 $(PYTHON): requirements.txt
@@ -63,6 +64,7 @@ records: $(foreach c,$(RECORD_CORNERS),build/records/$(c)/done)
 # regenerate the tuning banks
 banks:
 	python3 tools/gen_banks.py
+	python3 tools/gen_banks.py --revision 3
 
 # regenerate the stability and positive-feedback decks
 decks:
@@ -71,12 +73,17 @@ decks:
 # block benches (design aids, no rows): make gm CORNER=ss_cold
 blocks: gm sections dcchart
 
-gm sections dcchart b2 hd3sec gain: $(PYTHON)
-	$(PYTHON) tools/blocks.py $@ --corner $(CORNER)
+gm sections dcchart b2 hd3sec gain node2 node2mc sec1 outstage: $(PYTHON)
+	$(PYTHON) tools/blocks.py $@ --corner $(CORNER) --revision $(REV)
 
 # level table at the five corners of the level plan, into doc/levels_table.rst
 levels: $(PYTHON)
 	$(PYTHON) tools/blocks.py levels
+
+# the revision-3 blocks of cells/rev3, each in its own bench at every corner and crossing,
+# into doc/revision3_blocks.rst (outside CI)
+revision3: $(PYTHON)
+	$(PYTHON) tools/blocks.py revision3
 
 # block benches and the trim at ss_cold and the crossings of signoff/crossings.toml,
 # into doc/crossings.rst (outside CI)

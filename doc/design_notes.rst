@@ -639,3 +639,161 @@ CAP_FIXED   ss_hot fc          ff_cold fc         tt fc
 
 0.540 is kept. The banks' parasitics do not scale with the fixed part, so fc at code 000
 rises by less than the bank falls. ss_hot still trims at the end of both codes.
+
+Gain budget of revision 2
+-------------------------
+
+The block bench ``make gain CORNER=NAME`` runs the trim rule (through ``signoff sim``,
+extracted sec4), then the whole filter on the schematic netlists at the trimmed codes, and
+prints each stage's 1 MHz gain with the terms of the gain budget: r_x/R of every
+transconductor from the X node's voltage against the drop across its resistor, the
+followers' gains, K = a1 a2 Gm3 r2 as the loop gain from node 1 back to node 1, the node
+resistances r1 and r2 from the operating point's output conductances, E = (1 + R4/r1)/K,
+and alpha1 derived from the section's gain, E and the banks' resistances, which the bench
+measures on spare copies of the banks at the same corner and codes. Its total gain agrees
+with the trim bench within 0.03 dB. Run at a0aded3 (``make gain CORNER=NAME``):
+
+======================== ======= ======= ======= =======
+Term                     tt      ss_cold ss_hot  ff_cold
+======================== ======= ======= ======= =======
+codes (ctune/rtune)      011/011 010/100 000/000 111/110
+S1 gain                  0.984   0.906   0.896   1.056
+S1 r_x/R                 0.158   0.217   0.203   0.113
+S1 follower gain         0.783   0.804   0.762   0.804
+S2 gain                  -1.044  -0.938  -0.955  -1.095
+S2 r_x1/R1               0.077   0.138   0.105   0.057
+S2 K                     5.78    4.62    4.24    7.15
+S2 r1 (kohm)             4.03    7.18    4.03    4.19
+S2 r2 (kohm)             20.7    18.9    17.8    22.2
+S2 alpha1                0.912   0.862   0.907   0.904
+S4 gain                  -1.027  -0.885  -0.940  -1.080
+S4 r_x1/R1               0.107   0.214   0.143   0.078
+S4 K                     6.76    5.40    4.86    8.48
+output stage gain        -0.933  -0.914  -0.921  -0.941
+total (dB)               +0.22   -3.80   -3.06   +2.19
+======================== ======= ======= ======= =======
+
+r_x/R doubles from tt to ss_cold, K stays between 4 and 9 with one device at node 2, and
+alpha moves 5 %. These are the three terms that revision 3 takes on.
+
+HD3 bench level
+---------------
+
+The hd3 bench corrected its source amplitude twice and then took the FFT at whatever level
+it had reached: 385 mVpp at ss_cold and 391 mVpp at ss_hot. It now scales the source until
+the output reaches 400 mVpp within 1 % (five attempts at most) and otherwise fails with the
+level reached. At ss_cold (``signoff sim signoff/reef_delay.toml hd3 --corner ss_cold``,
+schematic sec4) the output read 345.8, 385.0, 395.2 and 398.4 mVpp for sources of 633,
+733, 761 and 771 mVpp, and HD3 read -26.7 dBc. The filter does not compress before
+400 mVpp there; its gain is 3.8 dB low, so its sections carry more than the output's swing.
+
+Revision-3 blocks
+-----------------
+
+The blocks of revision 3 are in ``cells/rev3``, each in place of the cell of the same name,
+and each has a block bench of its own in ``benches/blocks/rev3`` (``make BENCH REV=3
+CORNER=NAME``; ``make revision3`` runs them all at the seven corners into
+``doc/revision3_blocks.rst``). They are not wired into the filter that the rows judge. The
+notes below record each block's attempts, with figures from its bench at tt, ss_cold,
+ff_cold and ff_hot_low unless named.
+
+r_x tracking
+~~~~~~~~~~~~
+
+The common-gate devices' r_x = (1 - T0)/gm must follow rppd within 4 %. Every common-gate
+branch now carries seven core currents of a constant-gm core at the common-gate device's
+length and density, and each X sink is the core share plus a replica of its resistor's DC
+current (a ninth-scale copy of R1 from its driving level to a replica X node, on the lines
+vbs2, vbs3 and vbs4).
+
+=== ==================================================================== =============================== =========================
+#   Change                                                               r_x/R of gm1pf fed from vref    T0
+=== ==================================================================== =============================== =========================
+1   0.13 um core, 4:1 pair, 1 um mirror; replica X sinks; flat share     0.0727 / 0.107 / 0.0538 /      0.593 / 0.525 / 0.662 /
+    removed                                                              0.0756 (-29 % to +53 %)         0.567
+2   core drains held at one level by low-voltage cascodes, wide 2 um     0.0745 / 0.0998 / 0.0595 /     0.592 / 0.526 / 0.662 /
+    mirror, cascoded copy for vbp                                        0.0749                          0.562
+3   gm1pf's replica folded through an NMOS diode so that its drain      0.0701 / 0.0717 / 0.0641 /     0.603 / 0.639 / 0.629 /
+    rests near the common gate's; gate replica at xm5's own width        0.0740 (-8.5 % to +8.1 %)       0.558
+=== ==================================================================== =============================== =========================
+
+The core's gm Rb first moved -13 % to +8 % over the corners because its two NMOS drains sat
+at different Vds (one at its own Vgs, one a PMOS Vsg under vdd), which the drain-induced
+barrier lowering of 0.13 um devices turns into current; with the drains held equal in a
+study deck gm Rb held within 1.2 %. After the third change the core holds -5.8 % to +3.0 %
+and r_x/R -8.5 % to +8.1 % (gm1pf from vrl -9.8 % to +9.3 %, gm3pf -7.9 % to +8.6 %), still
+outside 4 %. What remains is T0 (0.558 to 0.649): T0 = gm2/gm5 with xm5 in strong inversion
+and xm2 in moderate inversion, so their gm/Id ratio moves with temperature. xm5 at xm2's
+density with an rppd in its source would hold it, at the cost of the gate node's pole (near
+480 MHz, estimated); not tried. Two further attempts on the replica X-sink lines (a fold
+diode with a current subtraction, and a smaller follower) read -17 % to +20 % and -9.5 % to
++9.1 % and were reverted. alpha of gm1pf holds within 0.6 % of tt; gm3pf's moves 3 % with
+its fold mirror's ratio.
+
+Node 2 with a cascode
+~~~~~~~~~~~~~~~~~~~~~
+
+gm3pf's fold output carries a low-voltage PMOS cascode whose gate comes from one small
+diode on a constant-gm copy (wide-swing bias, no replica of the mirror under it), and the
+node-2 sink's cascode is regulated by one device, since a plain NMOS cascode gave only 100
+to 150 kohm (lv NMOS gm/gds near 20 at these currents). Node 2 rests one B2 Vgs above vref.
+
+1. Mirror 40/0.26 um, cascode 160/0.26 um, on the old common-gate current (123 to 246 uA):
+   node 2 459, 380, 557 and 312 kohm at rest, but 292 kohm at rest and 167 kohm at the high
+   peak at ss_hot, where the cascode kept 3 mV: xp3 and the cascode need 0.466 V there and
+   0.408 V is left. On the new seven-core-current branch (252 uA at tt) the same fold read
+   234 kohm at tt with 2 mV left on xp3.
+2. Mirror 120/0.26 um, cascode 200/0.35 um, sink cascode 80/0.26 um, B2 90/0.35 um: at
+   least 301 kohm at rest and 233 kohm at the peaks at all seven corners, every fold and
+   sink device 50 mV over Vdsat at rest and at +/- 68 mV (by 0.2 to 1.6 mV at ss_hot,
+   ss_cold and ff_hot_low), 30 mismatch samples at tt at least 339 kohm at rest and 282 kohm
+   at the peaks. Node 2 now carries 326 to 362 fF, and the fold's phase at 205 MHz spreads
+   from -23.0 degrees (ff_cold) to -35.4 degrees (ss_hot) against the plan's +/- 1.5. B2's
+   sink keeps only 5 to 37 mV at the low peak at tt, ss_hot, ff_hot_low and ss_cold_bcs: its
+   Vdsat comes from the vbl line and its level from vref, which sfbuf2 cannot move.
+
+S1 without a follower
+~~~~~~~~~~~~~~~~~~~~~
+
+S1's node is its output and drives S2's R1 into S2's X node, which takes R1's DC current
+from vrl through the vbs2 replica line; vrl is now a replica of gm1pf's X level plus a
+constant-gm current through 1.5 kohm (0.39 to 0.55 V over the corners), and RL's switches
+are NMOS at that level. The first cut (its own bench, S1 into S2's R1 and a gm1pf X node)
+read -6.07 dB at tt and -6.89 to -5.69 dB over the corners, f0 168.6 MHz at tt, HD3 -57.8 dBc
+at tt and -44.1 dBc at ss_cold at +/- 50 mV, and cmfb margins of 50.8 to 62.8 degrees. At
+ss_cold its common gate carried 84 uA, because the bias cell's estimate of S2's R1 current
+was high there, and gm1pf's own drain resistance (12 to 20 kohm at S1's low node level)
+counts against a node resistance near 0.8 kohm. It has not been run again on the bias of
+the r_x notes above, except inside the whole revision-3 filter below.
+
+The revision-3 filter at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Wired together (``cells/rev3``: the sections and the top cell on the new bias lines, S1
+into S2, the output stage crossed once as before), the filter first found an operating
+point with its outputs 0.29 V apart and the servo's integrator at its rail; with the output
+stage's inputs crossed once more the levels came out even (pins at 0.60 V, S1's node at
+0.42 V, section outputs at 0.214 V), so the overall sign is that of revision 2. The sections
+were then refit at tt, codes 011/100, by the sections bench in the whole filter (R4 for
+unity gain, C1 and C2 for f0 and Q): S1 0.500 at 168.5 MHz, S2 1.000 at 174.3 MHz Q 0.538,
+S3 1.000 at 188.0 MHz Q 0.683, S4 1.000 at 204.7 MHz Q 1.007, against 171.6/0.532,
+182.2/0.661 and 205.0/1.126. S4 needed its impedance lowered twice (R1 987 to 691 ohm), and
+its C2 bank is held at 20 fF, so C1 alone sets its f0 and its Q stays 11 % low: node 2's own
+326 to 362 fF leave C2 no room (review R31). A third scaling (R1 518 ohm) made S4's loop
+ring with a fitted excess phase of 49 to 78 degrees, and was reverted. The fitted excess
+phase of the biquads is 44 to 69 degrees against 28 to 31 in revision 2, the cascode's
+source pole and the regulated sink's loop on top of the fold.
+
+The gain bench at tt, codes 011/100, on these netlists: K 30.5, 38.5 and 43.4 (revision 2:
+5.8 to 6.8), r2 475 to 514 kohm, E 2.9 to 4.6 % (20 to 26 %), r_x1/R1 0.067, 0.079 and
+0.123, alpha1 0.905 to 0.908, B2's gain a2 0.47 to 0.65 (S4's low R1 loads it), S1 0.503,
+the output stage -2.04, total +0.34 dB. The trim bench on the same netlists (``signoff sim
+signoff/reef_delay.toml trim --corner NAME --schematic`` in a tree with ``cells/rev3`` in
+place of ``cells/``) read fc 118.6 to 86.6 MHz over ctune at rtune 100 at tt, gain
+0.34 dB at every ctune code, then at rtune 000 S4 rested in a second operating point with
+node 2 at 0 V and node 1 at 1.03 V (gain -44.8 dB), and at rtune 001 no operating point
+was found. At ss_cold the ctune sweep at rtune 100 read fc 90.6 to 65.8 MHz and a gain of
+-0.68 dB at every code (revision 2: -3.83 dB trimmed), so its fc sits below the range that
+ctune reaches there, and at codes 000/000 no operating point was found. At ff_cold the
+filter passed no signal at codes 000/100. The second state of S4 and the operating point away from tt
+are the next step, before any row can judge revision 3.

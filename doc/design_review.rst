@@ -5,7 +5,8 @@ The plan was reviewed before any circuit work, by reading and arithmetic, and ev
 finding below has a fix in the plan. A second reading of the plan added cases C1 and
 C2. After the first circuit, a review of the revised level plan added R13 to R17, and the
 work on every corner, mismatch and the drawn sec4 found R18 to R24, and the work on the
-Verilog-A model found R25 to R28. The figures of R1 to R24 are from the run at 89315f5
+Verilog-A model found R25 to R28. The review of revision 3 found R29 to R34; their
+figures are from the block benches of ``cells/rev3`` named in each row. The figures of R1 to R24 are from the run at 89315f5
 unless another commit is named; those of R25 to R28 from the model bench runs named in the
 design notes and the clean-clone run at ddaa797. The last column names what covers the finding in this landing: a row of the
 specification run by ``signoff``, a block bench (``make gm``, ``make sections``,
@@ -296,3 +297,59 @@ named bench on the schematic; at tt unless a corner is named.
        level shift, taken from the S4 block's output stage in the same bench.
      - Model bench: the servo's offset and rate at every corner are printed with the
        block parameters.
+   * - R29
+     - A cascode gate taken from a replica of the mirror device stacked under a replica
+       cascode diode copies the fold diode's own Vsd (0.58 V at ss_cold), so the
+       cascode's source sits under node 2 and the cascode is off.
+     - serious
+     - gm3pf's fold cascode takes its gate from one small PMOS diode on a constant-gm
+       copy (wide-swing bias), with no replica of the mirror under it; the node-2 sink's
+       cascode is regulated by one device.
+     - Block bench node2 (``make node2 REV=3 CORNER=NAME``) at the seven corners: node 2
+       at least 301 kohm at rest and 233 kohm at the +/- 68 mV peaks, the fold, its
+       cascode and the sink 50 mV over Vdsat; node2mc, 30 samples at tt: at least
+       339 kohm at rest. Revision 3 is not in the filter yet (pending rev3_integration).
+   * - R30
+     - A phase-lead capacitor across R3 follows the RC corner while the cascode's source
+       pole follows the MOS corner, so S4's Q moves +15 % and -13 % at the crossings.
+     - serious
+     - No lead is used; the cascode's phase at tt goes into C1 and C2 by the section fit.
+     - Block bench node2 prints the fold's phase at 205 MHz at every corner: -23.0 to
+       -35.4 degrees, a 12 degree spread against the plan's +/- 1.5, open as
+       node2_phase_spread; gd_ripple of revision 3 is not measured yet.
+   * - R31
+     - S4's node 2 holds about 305 fF of parasitics against C2 = 345 fF, and a cascode
+       adds up to 107 fF, so S4 lands below its f0 with Q low, beyond ctune.
+     - serious
+     - B2 shrunk (90/0.35 um) before S4's impedance was lowered (R1 987 to 691 ohm).
+     - Block bench node2 prints node 2's capacitance, 326 to 362 fF; the sections bench
+       of revision 3 at tt fits S4 at 204.7 MHz with its C2 bank at 20 fF and Q 1.007
+       against 1.126 (design notes, the revision-3 filter at tt); open in
+       rev3_integration.
+   * - R32
+     - rtune scales R but not r_x, so at r_x/R = 5 % the five stages move 0.45 dB over
+       the rtune sweep.
+     - serious
+     - Revision 3's numerator resistors (R4, S1's RL) carry an unswitched rppd segment
+       c = r_x R4/R1 (``tools/gen_banks.py --revision 3``).
+     - Built in ``cells/rev3`` only; the trim bench's rtune sweep of today's filter holds
+       the pending rtune_gain_spread.
+   * - R33
+     - The gain budget does not add up: r_x/R, T0 and the two followers outside any loop
+       move the gain by 0.40 dB against a 0.25 dB target.
+     - serious
+     - S1 has no follower; every common gate runs on seven currents of a constant-gm core
+       at its own length and density, with replica X sinks; a block bench prints the
+       gain budget's terms in the filter.
+     - Block bench gain (``make gain CORNER=NAME``, and ``REV=3`` at the reset codes):
+       revision 2's terms are in the design notes (gain budget of revision 2); block
+       bench gm of revision 3: r_x/R -8.5 % to +8.1 % of tt against 4 % (pending
+       rx_tracking); row passband_gain (pending).
+   * - R34
+     - The output stage held the pins at twice vref, so with vref near 0.22 V the pins
+       would rest under the 0.45 V window.
+     - minor
+     - Revision 3's output stage has its own common-mode loop to a replica of its
+       follower on a ground-referenced level.
+     - Block bench outstage (``make outstage REV=3 CORNER=NAME``) prints the pins'
+       level and the loop's margin at the seven corners; startup of revision 3 not run.

@@ -26,6 +26,10 @@ LOCKED = "signoff/reef_delay.limits.toml"
 # crossings of the specification's ranges that the locked corners leave out
 CROSSINGS = "signoff/crossings.toml"
 
+# block benches that draw device mismatch: their header takes the kit's mismatch library
+# of the corner's process (each deck seeds and loops its own samples)
+MISMATCH_BENCHES = {"node2mc"}
+
 # corners of the level table
 LEVEL_CORNERS = ["ss_cold", "ss_hot", "tt", "ff_cold", "ff_hot_low"]
 
@@ -44,23 +48,40 @@ def corner_table():
     return corners
 
 
-def header(corner):
+# revision-3 blocks, benched alone before they are wired into the filter: each file of
+# cells/rev3 stands in for the cell of the same name, and benches/blocks/rev3 for the deck
+REVISION3 = "rev3"
+
+
+def cell_files(revision=None):
+    """The cell netlists of the filter, or of revision 3 with its blocks in place of today's."""
+    cells = {p.stem: p for p in sorted((ROOT / "cells").glob("*.spice"))}
+    if revision:
+        cells.update({p.stem: p for p in sorted((ROOT / "cells" / revision).glob("*.spice"))})
+    return [cells[name] for name in sorted(cells)]
+
+
+def header(corner, revision=None, mismatch=False):
     c = corner_table()[corner]
     lines = [
         f"* corner {corner}, written by tools/blocks.py",
-        f".lib cornerMOSlv.lib {LIBS[c['process']]}",
+        f".lib cornerMOSlv.lib {LIBS[c['process']]}{'_mismatch' if mismatch else ''}",
         f".lib cornerRES.lib res_{PASSIVE[c.get('res')]}",
         f".lib cornerCAP.lib cap_{PASSIVE[c.get('cap')]}",
         f".temp {c['temp']}",
         f".param vdd={c['vdd']}",
         ".options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5",
     ]
-    lines += [f".include {p}" for p in sorted((ROOT / "cells").glob("*.spice"))]
+    lines += [f".include {p}" for p in cell_files(revision)]
     return "\n".join(lines) + "\n"
 
 
-def run(bench, corner, folder="blocks", extra=None):
+def run(bench, corner, folder="blocks", extra=None, revision=None):
     deck = ROOT / "benches" / "blocks" / f"{bench}.sp"
+    if revision:
+        folder = f"{folder}-{revision}"
+        if (ROOT / "benches" / "blocks" / revision / f"{bench}.sp").exists():
+            deck = ROOT / "benches" / "blocks" / revision / f"{bench}.sp"
     work = ROOT / "build" / folder / corner / bench
     if work.exists():
         shutil.rmtree(work)
@@ -69,7 +90,7 @@ def run(bench, corner, folder="blocks", extra=None):
         (work / name).write_text(text)
     pdk = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     shutil.copy(pdk / ".spiceinit", work / ".spiceinit")
-    (work / "header.sp").write_text(header(corner))
+    (work / "header.sp").write_text(header(corner, revision, bench in MISMATCH_BENCHES))
     shutil.copy(deck, work / deck.name)
     env = dict(os.environ, PDK="ihp-sg13g2")
     proc = subprocess.run(["ngspice", "-b", deck.name], cwd=work, env=env,
@@ -512,9 +533,13 @@ def codes_deck(ctune, rtune, vdd):
     return "\n".join(lines) + "\n"
 
 
-def gain(args):
+def gain(args, revision=None):
     """Each stage's 1 MHz gain inside the filter at the trimmed codes, with its budget terms."""
     ctune, rtune = args.ctune, args.rtune
+    if revision and (ctune is None or rtune is None):
+        # the trim rule runs through signoff on the filter's own cells, not on revision 3
+        ctune, rtune = 0b011, 0b100
+        print("gain: revision 3 at the reset codes (the trim rule runs on today's filter only)")
     if ctune is None or rtune is None:
         print(f"gain: trim rule at {args.corner} (signoff sim, extracted sec4)", flush=True)
         figures, record = run_trim(args.corner)
@@ -522,7 +547,7 @@ def gain(args):
         print(f"gain: trimmed codes ctune {ctune:03b}, rtune {rtune:03b}, "
               f"trim gain_db = {figures['gain_db']:.4f} ({record['folder']})")
     vdd = corner_table()[args.corner]["vdd"]
-    _, log = run("gain", args.corner, extra={"codes.sp": codes_deck(ctune, rtune, vdd)})
+    _, log = run("gain", args.corner, extra={"codes.sp": codes_deck(ctune, rtune, vdd)}, revision=revision)
     values = printed(log)
     if not values:
         sys.exit(f"gain at {args.corner}: nothing printed")
@@ -531,7 +556,85 @@ def gain(args):
         print(f"{name} = {value:.6g}")
 
 
+# the revision-3 block benches and their corners, for doc/revision3_blocks.rst
+REVISION3_BENCHES = [
+    ("gm", "Transconductors", "r_x, r_x/R, alpha, T0 and sink margins of gm1pf fed from vref and from "
+     "vrl and of gm3pf fed from B1's level (benches/blocks/rev3/gm.sp)"),
+    ("node2", "Node 2", "node-2 resistance at rest and at the half-swing peaks, the fold's phase and ratio, "
+     "and the margins of the fold, its cascode, the node-2 sink and B2 (benches/blocks/rev3/node2.sp)"),
+    ("node2mc", "Node 2 under mismatch", "30 mismatch samples of node 2 at tt: the smallest margins "
+     "and node-2 resistances over the samples (benches/blocks/rev3/node2mc.sp)"),
+    ("sec1", "S1", "S1 alone into S2's R1 and a gm1pf X node: gain, f0, HD3 at its half swing, levels, "
+     "margins and its cmfb loop (benches/blocks/rev3/sec1.sp)"),
+    ("outstage", "Output stage", "the +6.02 dB output stage alone into 1 pF and 10 kohm: gain, bandwidth, "
+     "HD3 at 400 mVpp, pin level, source resistances, loop and margins (benches/blocks/rev3/outstage.sp)"),
+]
+REVISION3_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot_low", "ss_cold_bcs", "ff_cold_wcs"]
+
+
+def corners_of_bench(bench):
+    """The corners a revision-3 bench runs at: the mismatch bench at tt alone."""
+    return ["tt"] if bench in MISMATCH_BENCHES else REVISION3_CORNERS
+
+
+def revision3():
+    """Every revision-3 block bench at every corner and crossing, into doc/revision3_blocks.rst."""
+    commit, changed, _ = state()
+    results = {}
+    jobs = [(bench, corner) for bench, _, _ in REVISION3_BENCHES for corner in corners_of_bench(bench)]
+
+    def one(job):
+        bench, corner = job
+        print(f"revision3: {bench} at {corner}", flush=True)
+        try:
+            _, log = run(bench, corner, "revision3", revision=REVISION3)
+            values = printed(log)
+            if not values:
+                raise BenchError(f"{bench} at {corner}: nothing printed")
+            return job, values, None
+        except BenchError as error:
+            return job, None, str(error).replace(f"{ROOT}/", "")
+
+    # two ngspice runs at a time
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        for job, values, reason in pool.map(one, jobs):
+            results[job] = (values, reason)
+    out = ["..", "   Generated by tools/blocks.py revision3 (make revision3); do not edit by hand.", "",
+           "Revision-3 blocks", "=================", "",
+           "Each revision-3 block of ``cells/rev3`` is simulated alone, in its own block bench, with",
+           "``cells/rev3`` standing in for the cells of the same name and the rest from ``cells/``",
+           "(schematic netlists, one ngspice thread each). These blocks are not wired into the",
+           "sections or the top cell yet, so no row of the specification judges them. A run that",
+           "failed is written as failed, with its reason.", "",
+           f"Netlists and benches: commit {commit}"
+           + (f", with uncommitted changes to {', '.join(changed)}" if changed else "") + ".", ""]
+    for bench, title, about in REVISION3_BENCHES:
+        out += [title, "-" * len(title), "", f"{about[0].upper()}{about[1:]}.", ""]
+        corners = corners_of_bench(bench)
+        names = []
+        for corner in corners:
+            for name in results[bench, corner][0] or {}:
+                if name not in names:
+                    names.append(name)
+        rows = [[name] + [("failed" if results[bench, c][0] is None else
+                           cell(results[bench, c][0][name]) if name in results[bench, c][0] else "missing")
+                          for c in corners] for name in names]
+        out += rst_table(["Figure"] + corners, rows or [["(no figure)"] + ["failed"] * len(corners)])
+        failed = [f"- {c}: **failed**: {results[bench, c][1]}" for c in corners if results[bench, c][1]]
+        if failed:
+            out += ["Failed runs:", ""] + failed + [""]
+    path = ROOT / "doc" / "revision3_blocks.rst"
+    path.write_text("\n".join(out))
+    print(f"wrote {path.relative_to(ROOT)}")
+    failed = [f"{b} at {c}" for (b, c), (v, r) in results.items() if r]
+    if failed:
+        print(f"revision3: failed runs: {', '.join(failed)}")
+
+
 def main():
+    if sys.argv[1:] == ["revision3"]:
+        revision3()
+        return
     if sys.argv[1:] == ["levels"]:
         levels()
         return
@@ -539,15 +642,19 @@ def main():
         crossings()
         return
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("bench", choices=["gm", "sections", "dcchart", "b2", "hd3sec", "gain"])
+    ap.add_argument("bench", choices=["gm", "sections", "dcchart", "b2", "hd3sec", "gain",
+                                          "node2", "node2mc", "sec1", "outstage"])
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--ctune", type=int, help="gain: capacitor code (default: the trim rule's)")
     ap.add_argument("--rtune", type=int, help="gain: resistor code (default: the trim rule's)")
+    ap.add_argument("--revision", choices=["2", "3"], default="2",
+                    help="3: the revision-3 blocks of cells/rev3 in place of today's")
     args = ap.parse_args()
+    revision = REVISION3 if args.revision == "3" else None
     if args.bench == "gain":
-        gain(args)
+        gain(args, revision)
         return
-    work, log = run(args.bench, args.corner)
+    work, log = run(args.bench, args.corner, revision=revision)
     values = printed(log)
     if args.bench == "sections":
         table = np.loadtxt(work / "sections.txt")

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Tuning bank netlist generator."""
 
+import argparse
 import math
 import pathlib
 
@@ -32,6 +33,26 @@ RESISTORS = {
     "rbank_s3": (("r4", 2000.0, "n"), ("r1", 1295.0, "n"), ("r3", 1650.0, "n")),
     "rbank_s4": (("r4", 1500.0, "n"), ("r1", 987.0, "n"), ("r3", 1240.0, "n")),
 }
+# revision 3, benched alone in cells/rev3: S1 at -6.02 dB drives S2's R1 with no follower,
+# so its node capacitor and R change and its RL switches are NMOS at the node's lower level
+REVISION3_CAPACITORS = dict(CAPACITORS, capbank_s1c=1241.0, capbank_s2c1=179.0, capbank_s2c2=100.3,
+                            capbank_s3c1=235.7, capbank_s3c2=21.3, capbank_s4c1=374.0, capbank_s4c2=20.0)
+# the sections refit at tt in the whole revision-3 filter: R4 for unity gain, S3 and S4 at a
+# lower impedance so that C2 keeps a bank beside node 2's own capacitance
+REVISION3_RESISTORS = {
+    "rbank_s1": (("r", 1085.0, "n"), ("rl", 1598.1, "n")),
+    "rbank_s2": (("r4", 1501.0, "n"), ("r1", 1295.0, "n"), ("r3", 1650.0, "n")),
+    "rbank_s3": (("r4", 1263.4, "n"), ("r1", 1100.8, "n"), ("r3", 1402.5, "n")),
+    "rbank_s4": (("r4", 777.1, "n"), ("r1", 690.9, "n"), ("r3", 868.0, "n")),
+}
+# r_x of the Gm1 common gate at tt (make gm REV=3: gm1pf_vref_rx_ohm), which rtune does not
+# scale; in revision 3 each numerator resistor (R4, S1's RL) carries an unswitched segment
+# c = r_x R4/R1 in series with its switched network, so the gain (k R4 + c)/(k R1 + r_x)
+# holds for every code k; the segment is 2 um wide so that its bar is about 1 um long
+RX_OHM = 87.0
+NUMERATOR = {"rbank_s1": ("rl", "r"), "rbank_s2": ("r4", "r1"), "rbank_s3": ("r4", "r1"),
+             "rbank_s4": ("r4", "r1")}
+SEGMENT_WIDTH = 2.0
 SCALE_LOW = 0.886
 SCALE_HIGH = 1.086
 
@@ -84,11 +105,18 @@ def branches(nominal):
     return low, (step, 2 * step, 4 * step)
 
 
-def resistor(prefix, nominal, kind):
+def resistor(prefix, nominal, kind, segment=None):
     width = 1.0
     base, steps = branches(nominal)
-    lines = [f"* {prefix}: {nominal:.0f} ohm nominal",
-             f"x{prefix}0 {prefix}a {prefix}b vss rppd w={width}u l={rppd_length(1 / base, width)}u"]
+    lines = [f"* {prefix}: {nominal:.0f} ohm nominal"]
+    top = f"{prefix}a"
+    if segment:
+        # unswitched part first, then the switched network from its far end
+        top = f"{prefix}m"
+        lines += [f"* unswitched part, r_x times the numerator-to-input ratio: {segment:.0f} ohm",
+                  f"x{prefix}c {prefix}a {top} vss rppd w={SEGMENT_WIDTH}u "
+                  f"l={rppd_length(segment, SEGMENT_WIDTH)}u"]
+    lines += [f"x{prefix}0 {top} {prefix}b vss rppd w={width}u l={rppd_length(1 / base, width)}u"]
     for bit, conductance in enumerate(steps):
         narrow = 0.5
         length = rppd_length(1 / conductance, narrow)
@@ -99,32 +127,46 @@ def resistor(prefix, nominal, kind):
         else:
             switch = (f"xs{prefix}{bit} {prefix}s{bit} tb{bit} {prefix}b vss sg13_lv_nmos "
                       f"w={switch_width}u l=0.13u ng=1")
-        lines += [f"x{prefix}{bit + 1} {prefix}a {prefix}s{bit} vss rppd w={narrow}u l={length}u", switch]
+        lines += [f"x{prefix}{bit + 1} {top} {prefix}s{bit} vss rppd w={narrow}u l={length}u", switch]
     return lines
 
 
-def rbank(name, spec):
+def rbank(name, spec, segments=False):
     ports = " ".join(f"{prefix}a {prefix}b" for prefix, _, _ in spec)
     lines = [f"* {name}: rtune resistor bank, written by tools/gen_banks.py",
              f".subckt {name} {ports} t0 t1 t2 tb0 tb1 tb2 vdd vss",
              "* each branch is on at a 0 bit, so every resistor rises with the code"]
+    values = {prefix: value for prefix, value, _ in spec}
+    numerator, denominator = NUMERATOR[name]
     for index, (prefix, value, kind) in enumerate(spec):
         if index:
             lines += [""]
-        lines += resistor(prefix, value, kind)
+        segment = RX_OHM * value / values[denominator] if segments and prefix == numerator else None
+        lines += resistor(prefix, value, kind, segment)
     lines += [f".ends {name}"]
     return "\n".join(lines) + "\n"
 
 
 def main():
-    for name, nominal in CAPACITORS.items():
-        path = CELLS / f"{name}.spice"
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--revision", choices=["2", "3"], default="2",
+                        help="3: the revision-3 banks, into cells/rev3")
+    revision3 = parser.parse_args().revision == "3"
+    folder = CELLS / "rev3" if revision3 else CELLS
+    capacitors = REVISION3_CAPACITORS if revision3 else CAPACITORS
+    resistors = REVISION3_RESISTORS if revision3 else RESISTORS
+    folder.mkdir(exist_ok=True)
+    for name, nominal in capacitors.items():
+        # revision 3 keeps the banks that it does not change in cells/
+        if revision3 and nominal == CAPACITORS[name]:
+            continue
+        path = folder / f"{name}.spice"
         path.write_text(capbank(name, nominal))
-        print(f"wrote {path.name}")
-    for name, spec in RESISTORS.items():
-        path = CELLS / f"{name}.spice"
-        path.write_text(rbank(name, spec))
-        print(f"wrote {path.name}")
+        print(f"wrote {path.relative_to(CELLS.parent)}")
+    for name, spec in resistors.items():
+        path = folder / f"{name}.spice"
+        path.write_text(rbank(name, spec, segments=revision3))
+        print(f"wrote {path.relative_to(CELLS.parent)}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,29 @@
+* sec4: biquad section
+.subckt sec4 inp inn outp outn cmp cmn ct0 ct1 ct2 rt0 rt1 rt2 rtb0 rtb1 rtb2 ibias vbn vbp vbx vbl vref vrl vbs vdd vss
+* halves
+xhp x1p n1p b1p x3p n2p outp g1p g3p vbn vbp vbx vbl vrl vbs vdd vss bqhalf
+xhn x1n n1n b1n x3n n2n outn g1n g3n vbn vbp vbx vbl vrl vbs vdd vss bqhalf
+
+* R4 from node 1 to the output, R1 from the input into X1, R3 from B1 into X3
+xrp n1p outp inp x1p b1p x3p rt0 rt1 rt2 rtb0 rtb1 rtb2 vdd vss rbank_s4
+xrn n1n outn inn x1n b1n x3n rt0 rt1 rt2 rtb0 rtb1 rtb2 vdd vss rbank_s4
+
+* C1 at node 1, C2 at node 2
+xc1p n1p ct0 ct1 ct2 vss capbank_s4c1
+xc1n n1n ct0 ct1 ct2 vss capbank_s4c1
+xc2p n2p ct0 ct1 ct2 vss capbank_s4c2
+xc2n n2n ct0 ct1 ct2 vss capbank_s4c2
+
+* output common mode through the node-1 loads
+* more load current lowers the output, so the sensed level goes to the pair's diode side
+xcm cmp cmn vref e ctl ibias vdd vss cmfb
+* node-1 loads: a constant-gm part for the common-gate current and six times the
+* cmfb output diode for R4's DC current, both small for node 1's capacitance;
+* the split keeps the cmfb loop gain low enough for its margin
+xm3 dl vbn vss vss sg13_lv_nmos w=8u l=1u ng=2
+xp3 dl dl vdd vdd sg13_lv_pmos w=14u l=0.5u ng=2
+xfp n1p dl vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8
+xfn n1n dl vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8
+xlp n1p ctl vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6
+xln n1n ctl vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6
+.ends sec4
