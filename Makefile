@@ -78,7 +78,7 @@ gm sections dcchart b2 hd3sec gain node2 node2mc sec1 outstage: $(PYTHON)
 
 # level table at the five corners of the level plan, into doc/levels_table.rst
 levels: $(PYTHON)
-	$(PYTHON) tools/blocks.py levels
+	$(PYTHON) tools/blocks.py levels $(if $(filter 3,$(REV)),--revision 3)
 
 # the revision-3 blocks of cells/rev3, each in its own bench at every corner and crossing,
 # into doc/revision3_blocks.rst (outside CI)

@@ -706,23 +706,37 @@ length and density, and each X sink is the core share plus a replica of its resi
 current (a ninth-scale copy of R1 from its driving level to a replica X node, on the lines
 vbs2, vbs3 and vbs4).
 
-=== ==================================================================== =============================== =========================
-#   Change                                                               r_x/R of gm1pf fed from vref    T0
-=== ==================================================================== =============================== =========================
-1   0.13 um core, 4:1 pair, 1 um mirror; replica X sinks; flat share     0.0727 / 0.107 / 0.0538 /      0.593 / 0.525 / 0.662 /
-    removed                                                              0.0756 (-29 % to +53 %)         0.567
-2   core drains held at one level by low-voltage cascodes, wide 2 um     0.0745 / 0.0998 / 0.0595 /     0.592 / 0.526 / 0.662 /
-    mirror, cascoded copy for vbp                                        0.0749                          0.562
-3   gm1pf's replica folded through an NMOS diode so that its drain      0.0701 / 0.0717 / 0.0641 /     0.603 / 0.639 / 0.629 /
-    rests near the common gate's; gate replica at xm5's own width        0.0740 (-8.5 % to +8.1 %)       0.558
-=== ==================================================================== =============================== =========================
+.. list-table::
+   :header-rows: 1
+   :widths: 4 52 28 22
+
+   * - #
+     - Change
+     - r_x/R of gm1pf fed from vref
+     - T0
+   * - 1
+     - 0.13 um core, 4:1 pair, 1 um mirror; replica X sinks; flat share removed
+     - 0.0727 / 0.107 / 0.0538 / 0.0756 (-29 % to +53 % of tt)
+     - 0.593 / 0.525 / 0.662 / 0.567
+   * - 2
+     - core drains held at one level by low-voltage cascodes, wide 2 um mirror, cascoded
+       copy for vbp
+     - 0.0745 / 0.0998 / 0.0595 / 0.0749
+     - 0.592 / 0.526 / 0.662 / 0.562
+   * - 3
+     - gm1pf's replica folded through an NMOS diode so that its drain rests near the
+       common gate's; gate replica at xm5's own width
+     - 0.0701 / 0.0717 / 0.0641 / 0.0740 (-8.5 % to +8.1 %)
+     - 0.603 / 0.639 / 0.629 / 0.558
 
 The core's gm Rb first moved -13 % to +8 % over the corners because its two NMOS drains sat
 at different Vds (one at its own Vgs, one a PMOS Vsg under vdd), which the drain-induced
 barrier lowering of 0.13 um devices turns into current; with the drains held equal in a
 study deck gm Rb held within 1.2 %. After the third change the core holds -5.8 % to +3.0 %
 and r_x/R -8.5 % to +8.1 % (gm1pf from vrl -9.8 % to +9.3 %, gm3pf -7.9 % to +8.6 %), still
-outside 4 %. What remains is T0 (0.558 to 0.649): T0 = gm2/gm5 with xm5 in strong inversion
+outside 4 %. With the sections' refit resistors in the replica lines, ``make revision3``
+(``doc/revision3_blocks.rst``) reads gm1pf from vref at -8.4 % to +8.2 % and gm3pf at -7.3 %
+to +4.6 %. What remains is T0 (0.558 to 0.649): T0 = gm2/gm5 with xm5 in strong inversion
 and xm2 in moderate inversion, so their gm/Id ratio moves with temperature. xm5 at xm2's
 density with an rppd in its source would hold it, at the cost of the gate node's pole (near
 480 MHz, estimated); not tried. Two further attempts on the replica X-sink lines (a fold
@@ -750,7 +764,10 @@ to 150 kohm (lv NMOS gm/gds near 20 at these currents). Node 2 rests one B2 Vgs 
    at the peaks. Node 2 now carries 326 to 362 fF, and the fold's phase at 205 MHz spreads
    from -23.0 degrees (ff_cold) to -35.4 degrees (ss_hot) against the plan's +/- 1.5. B2's
    sink keeps only 5 to 37 mV at the low peak at tt, ss_hot, ff_hot_low and ss_cold_bcs: its
-   Vdsat comes from the vbl line and its level from vref, which sfbuf2 cannot move.
+   Vdsat comes from the vbl line and its level from vref, which sfbuf2 cannot move. This was
+   run on the bias of the first r_x attempt; on the final bias (``make revision3``) node 2
+   reads 263 to 617 kohm at rest and at least 205 kohm at the peaks, under 300 kohm at rest
+   at ss_cold_bcs only, with the sink's cascode at 38 mV and B2's sink at -3 mV at ff_hot_low.
 
 S1 without a follower
 ~~~~~~~~~~~~~~~~~~~~~
@@ -765,6 +782,54 @@ ss_cold its common gate carried 84 uA, because the bias cell's estimate of S2's 
 was high there, and gm1pf's own drain resistance (12 to 20 kohm at S1's low node level)
 counts against a node resistance near 0.8 kohm. It has not been run again on the bias of
 the r_x notes above, except inside the whole revision-3 filter below.
+
+Output stage with gain
+~~~~~~~~~~~~~~~~~~~~~~
+
+The output stage is one more rppd resistor into a common gate whose current folds through a
+PMOS mirror into a load node with a resistive load to ground, then a PMOS follower with its
+bulk on its source into the pins, and its own common-mode loop to a replica follower on a
+ground-referenced level. A PMOS follower needs about 0.55 V of Vsg at ss_cold, so the load
+node sits near 0.1 to 0.25 V, where no NMOS sink has room, and the load node's DC leaves
+through its resistor. Figures from the outstage bench alone, driven through 100 ohm a side
+from vref into 1 pF and 10 kohm per side, at 400 mVpp differential and 25 MHz:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 48 16 16 16
+
+   * - #
+     - Change
+     - gain (dB)
+     - bw (MHz)
+     - HD3 (dBc)
+   * - 1
+     - R 1.2 kohm, R_L 3.84 kohm, fold diode at about 40 uA after DC return, 160/0.13 um
+       follower, cascoded pin sources
+     - 5.61 / 4.90 / 5.91 / 4.54
+     - 361 / 351 / 406 / 365
+     - -44.6 / -45.0 / -45.6 / -38.2
+   * - 2
+     - R 0.36 kohm, R_L 1.2 kohm, common gate twice as wide, fold cascoded on both sides,
+       400/0.2 um follower at 350 uA, flat local X sink and reference (commit efc2768)
+     - 5.94 / 6.58 / not run / 5.26
+     - 449 / 440 / not run / 435
+     - -60.7 / -60.3 / not run / -57.5
+
+The columns read tt / ss_cold / ff_cold / ff_hot_low; the second attempt's bench at ff_cold did not finish in
+its first run and later ran in seconds. The second attempt's eight steps: the mirror's
+cascode gate first sat too high and put the mirror in triode; the follower's 660 fF of Cgs
+pulled the load node's pole to 330 MHz; the common-mode loop saturated at ss_cold with 79 uA
+of DC flowing into X from S4's outputs; a diode-side cascode, so that both mirror halves see
+the same Vsd as the current swings, took about 10 dB off HD3. Its bandwidth stays at 395 to
+473 MHz, set by three poles near 0.5 to 0.9 GHz (the load node on the follower's Cgs, the
+follower into about 1.4 pF, and X, where r_x rises above 450 MHz); above 1 GHz needs about
+12 mS of follower gm, about 0.7 mA a side. Its gain spreads 1.36 dB because r_x (66 to
+108 ohm) sits against only 0.46 kohm of R and source, and it draws -81 to +61 uA of DC from
+S4's outputs, since X rests at 0.19 to 0.27 V against a nearly flat vref. In the whole
+revision-3 filter that DC current holds S4's output up while S4's node 2 collapses, and S4
+rests in the second operating point of the next note even at tt and the reset codes, so
+``cells/rev3`` keeps the first attempt (commit 68859d6).
 
 The revision-3 filter at tt
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -797,3 +862,19 @@ was found. At ss_cold the ctune sweep at rtune 100 read fc 90.6 to 65.8 MHz and 
 ctune reaches there, and at codes 000/000 no operating point was found. At ff_cold the
 filter passed no signal at codes 000/100. The second state of S4 and the operating point away from tt
 are the next step, before any row can judge revision 3.
+
+In S4's second operating point (the sections bench at tt with the second output stage, and
+the trim bench at rtune 000 with the first) node 2 rests at 4 mV and node 1 at 1.03 V. B1
+then drives R3 with about as much current as X3's sink takes, so Gm3's common gate and the
+fold carry almost nothing, the node-2 sink pulls node 2 to ground and its regulating device
+turns off, B2 is off, and S4's output is held at 0.31 V by R4 from node 1 and the output
+stage's input. The cmfb sees that output above vref and raises the node-1 loads, which keeps
+node 1 at the rail. The state holds because nothing bounds R3's current below X3's sink:
+bounding node 1 (or B1's output), or an X3 sink larger than R3's largest current, would
+leave the fold some current in every state. Neither is built.
+
+The dcchart bench on the whole revision-3 filter at the reset codes (``make levels REV=3``,
+``doc/levels_table_rev3.rst``) finds the planned levels at tt, ss_hot and ff_cold_wcs, S4 in
+the second operating point at ss_cold, ff_hot_low and ff_cold (at ff_cold every biquad), and
+at ss_cold_bcs the constant-gm core not started (vrl at 1 mV and 4.6 mA of supply current):
+the cascoded core of the r_x notes has not had its start-up checked.

@@ -134,7 +134,7 @@ named bench on the schematic; at tt unless a corner is named.
      - Resistor-bank switches get no overdrive at ss_cold when node 1 and B2's
        output sit at mid-supply.
      - serious
-     - Every bank switch is listed in the DC chart with |Vgs| - |Vth| at its own
+     - Every bank switch is listed in the DC chart with Vgs - Vth (magnitudes) at its own
        source level, so body effect is in the threshold.
      - Block bench dcchart. R4's switches are now NMOS at the output end with at
        least 0.22 V at ss_cold; S1's RL PMOS switches have 0.143 V at ss_cold and
@@ -305,18 +305,19 @@ named bench on the schematic; at tt unless a corner is named.
      - gm3pf's fold cascode takes its gate from one small PMOS diode on a constant-gm
        copy (wide-swing bias), with no replica of the mirror under it; the node-2 sink's
        cascode is regulated by one device.
-     - Block bench node2 (``make node2 REV=3 CORNER=NAME``) at the seven corners: node 2
-       at least 301 kohm at rest and 233 kohm at the +/- 68 mV peaks, the fold, its
-       cascode and the sink 50 mV over Vdsat; node2mc, 30 samples at tt: at least
-       339 kohm at rest. Revision 3 is not in the filter yet (pending rev3_integration).
+     - Block bench node2 (``make node2 REV=3 CORNER=NAME``, ``make revision3``) at the
+       seven corners: node 2 263 to 617 kohm at rest and at least 205 kohm at the
+       +/- 68 mV peaks (under 300 kohm at rest at ss_cold_bcs), the fold and its cascode
+       50 mV over Vdsat; node2mc, 30 samples at tt. Revision 3 is not in the filter yet
+       (pending node2_resistance, rev3_integration).
    * - R30
      - A phase-lead capacitor across R3 follows the RC corner while the cascode's source
        pole follows the MOS corner, so S4's Q moves +15 % and -13 % at the crossings.
      - serious
      - No lead is used; the cascode's phase at tt goes into C1 and C2 by the section fit.
-     - Block bench node2 prints the fold's phase at 205 MHz at every corner: -23.0 to
-       -35.4 degrees, a 12 degree spread against the plan's +/- 1.5, open as
-       node2_phase_spread; gd_ripple of revision 3 is not measured yet.
+     - Block bench node2 prints the fold's phase at 205 MHz at every corner: -24.9 to
+       -33.5 degrees against the plan's +/- 1.5, open as node2_phase_spread; gd_ripple of
+       revision 3 is not measured yet.
    * - R31
      - S4's node 2 holds about 305 fF of parasitics against C2 = 345 fF, and a cascode
        adds up to 107 fF, so S4 lands below its f0 with Q low, beyond ctune.
@@ -343,7 +344,7 @@ named bench on the schematic; at tt unless a corner is named.
        gain budget's terms in the filter.
      - Block bench gain (``make gain CORNER=NAME``, and ``REV=3`` at the reset codes):
        revision 2's terms are in the design notes (gain budget of revision 2); block
-       bench gm of revision 3: r_x/R -8.5 % to +8.1 % of tt against 4 % (pending
+       bench gm of revision 3: r_x/R -8.4 % to +8.2 % of tt against 4 % (pending
        rx_tracking); row passband_gain (pending).
    * - R34
      - The output stage held the pins at twice vref, so with vref near 0.22 V the pins

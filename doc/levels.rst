@@ -57,3 +57,27 @@ What the table shows that is still wrong:
   every corner except tt and ff_cold. At ss_cold it is S1's cmfb X sinks, which carry
   148 uA there; at ss_hot and ff_hot_low it is the gate-node current source of a
   transconductor on the 10 uA/um constant-gm PMOS line.
+
+Revision 3
+----------
+
+Revision 3 halves the internal swing: S1 attenuates 6.02 dB and drives S2's R1 directly,
+the biquads have unity gain, and an output stage gains 6.02 dB back, so at 400 mVpp
+differential at the pins every section output swings +/- 50 mV a side and node 2 about
++/- 68 mV. vref is lowered to about 0.20 to 0.23 V (50 uA through 3.5 kohm over the replica
+of B2's sink), so that node 2, one B2 Vgs above it, leaves room above for the fold's mirror
+and its cascode at 1.08 V. S1's node rests at vrl, a replica of gm1pf's X level plus a
+constant-gm current through 1.5 kohm (0.34 to 0.44 V). Every common gate runs on seven
+currents of the constant-gm core, and each X sink adds a replica of its resistor's DC
+current through the lines vbs2 (R1 of S2 from vrl), vbs3 and vbs4 (from vref).
+
+The levels and margins of each revision-3 block in its own bench, at rest and at the
+half-swing peaks, at the seven corners, are in ``revision3_blocks.rst`` (``make
+revision3``). The table below is the dcchart bench on the whole revision-3 filter at the
+reset codes (``make levels REV=3``), written before the filter works at every corner: at tt,
+ss_hot and ff_cold_wcs every section sits at its planned level, while at ss_cold,
+ff_hot_low and ff_cold S4 (and at ff_cold every biquad) rests in the second operating point
+of the design notes, with node 2 near 0 V and node 1 near the rail, and at ss_cold_bcs the
+bias core did not start (vrl at 1 mV, 4.6 mA of supply current).
+
+.. include:: levels_table_rev3.rst

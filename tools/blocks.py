@@ -173,6 +173,10 @@ LEVEL_ROWS = [
     (f"S{k} X3", f"xdut.xs{k}.x3p"), (f"S{k} node 2", f"xdut.xs{k}.n2p"), (f"S{k} output", f"xdut.o{k}p"))] + [
     ("output pins", "outp"), ("section output reference vref", "xdut.vref")]
 
+# revision 3: S1's node is its output, and vbs2 to vbs4 are the replica X-sink lines
+LEVEL_ROWS_REVISION3 = [row for row in LEVEL_ROWS if row[1] != "xdut.xs1.np"] + [
+    ("X-sink line vbs2", "xdut.vbs2"), ("X-sink line vbs3", "xdut.vbs3"), ("X-sink line vbs4", "xdut.vbs4")]
+
 # branch currents of the level table: (label, device)
 CURRENT_ROWS = [
     ("S1 common gate", "xdut.xs1.xgp.xm1"), ("S2 common gate of Gm1", "xdut.xs2.xhp.xg1.xm1"),
@@ -193,18 +197,30 @@ def chart_values(log):
     return values
 
 
+CURRENT_ROWS_REVISION3 = [row for row in CURRENT_ROWS if row[1] != "xdut.xs1.xbp.xm1"]
+
+
 def current_key(device):
     """The dcchart name of a CURRENT_ROWS device's drain current."""
     kind = "pmos" if device.split(".")[-1].startswith(("xp", "xl")) else "nmos"
     return f"@n.{device}.nsg13_lv_{kind}[ids]"
 
 
-def levels():
-    """dcchart at the level corners, written as an RST table."""
+def levels(revision=None):
+    """dcchart at the level corners, written as an RST table; revision 3 at its seven corners,
+    where a corner whose operating point is not found is written as failed."""
+    corners = REVISION3_CORNERS if revision else corners
+    level_rows = LEVEL_ROWS_REVISION3 if revision else LEVEL_ROWS
+    current_rows = CURRENT_ROWS_REVISION3 if revision else CURRENT_ROWS
     columns = {}
-    for corner in LEVEL_CORNERS:
+    failed = {}
+    for corner in corners:
         print(f"levels: dcchart at {corner}", flush=True)
-        _, log = run("dcchart", corner)
+        try:
+            _, log = run("dcchart", corner, revision=revision)
+        except BenchError as error:
+            failed[corner] = str(error).replace(f"{ROOT}/", "")
+            continue
         values = chart_values(log)
         chart = dcchart(log)
         # devices that carry current; an off bank switch has no Vds to keep
@@ -212,15 +228,17 @@ def levels():
                      if re.match(r"^  xdut\.xs[1-4]\.", line) and len(line.split()) == 6
                      and abs(float(line.split()[1])) > 1.0)
         columns[corner] = (values, margin)
+    corners = [c for c in corners if c in columns]
     width = 12
-    head = f"{'=' * 34} " + " ".join("=" * width for _ in LEVEL_CORNERS)
-    out = ["..", "   Written by tools/blocks.py levels from the dcchart bench; regenerate with make levels.", "",
+    head = f"{'=' * 34} " + " ".join("=" * width for _ in corners)
+    out = ["..", "   Written by tools/blocks.py levels from the dcchart bench; regenerate with make levels"
+           + (" REV=3 (the cells of cells/rev3)." if revision else "."), "",
            "Node levels (V)", "---------------", "", head,
-           f"{'Node':34s} " + " ".join(f"{c:{width}s}" for c in LEVEL_CORNERS), head]
+           f"{'Node':34s} " + " ".join(f"{c:{width}s}" for c in corners), head]
     def row(label, key, digits, scale=None):
         """One table row; a scaled row is a current, printed as a magnitude."""
         cells = []
-        for corner in LEVEL_CORNERS:
+        for corner in corners:
             value = columns[corner][0].get(key)
             if value is None:
                 sys.exit(f"levels: {key} missing from the dcchart at {corner}")
@@ -229,16 +247,18 @@ def levels():
             cells.append(f"{value:{width}.{digits}f}")
         return f"{label:34s} " + " ".join(cells)
 
-    out += [row(label, node, 3) for label, node in LEVEL_ROWS]
+    out += [row(label, node, 3) for label, node in level_rows]
     out += [head, "", "Branch currents (uA)", "--------------------", "", head,
-            f"{'Branch':34s} " + " ".join(f"{c:{width}s}" for c in LEVEL_CORNERS), head]
-    for label, device in CURRENT_ROWS:
+            f"{'Branch':34s} " + " ".join(f"{c:{width}s}" for c in corners), head]
+    for label, device in current_rows:
         out.append(row(label, current_key(device), 1, scale=1e6))
     out.append(row("supply current (mA)", "-i(vdd)", 2, scale=1e3))
     out += [head, "", "Smallest Vds - Vdsat of the conducting section devices at rest (V)", "-" * 67, "", head,
-            f"{'':34s} " + " ".join(f"{c:{width}s}" for c in LEVEL_CORNERS), head,
-            f"{'margin':34s} " + " ".join(f"{columns[c][1]:{width}.3f}" for c in LEVEL_CORNERS), head, ""]
-    path = ROOT / "doc" / "levels_table.rst"
+            f"{'':34s} " + " ".join(f"{c:{width}s}" for c in corners), head,
+            f"{'margin':34s} " + " ".join(f"{columns[c][1]:{width}.3f}" for c in corners), head, ""]
+    if failed:
+        out += ["Corners whose dcchart run failed:", ""] + [f"- {c}: {r}" for c, r in failed.items()] + [""]
+    path = ROOT / "doc" / ("levels_table_rev3.rst" if revision else "levels_table.rst")
     path.write_text("\n".join(out))
     print(f"wrote {path.relative_to(ROOT)}")
 
@@ -637,6 +657,9 @@ def main():
         return
     if sys.argv[1:] == ["levels"]:
         levels()
+        return
+    if sys.argv[1:] == ["levels", "--revision", "3"]:
+        levels(REVISION3)
         return
     if sys.argv[1:] == ["crossings"]:
         crossings()

@@ -101,8 +101,10 @@ pending list.
 | `make osdi` | compiles the Verilog-A model (`model/*.va`) with OpenVAF into `build/osdi/` |
 | `make records` | long records from the model (outside CI): the model bench at the four corners, then HD3 against amplitude and frequency and the two-tone IIP3, written to `doc/model_records.rst` and `doc/hd3_amplitude.png`; `make -j4 records` runs the corners side by side |
 | `make layout` | draws sec4 from the kit's PCells into `build/gds/sec4.gds` and its picture `doc/sec4_layout.png` (KLayout) |
-| `make gm`, `make sections`, `make dcchart`, `make b2`, `make hd3sec` | block benches at `CORNER=tt` (or `ss_cold`, `ss_hot`, `ff_cold`, and the crossings `ff_hot_low`, `ss_cold_bcs`, `ff_cold_wcs`) |
-| `make levels` | the DC chart at the five corners of the level plan, written to `doc/levels_table.rst` |
+| `make gm`, `make sections`, `make dcchart`, `make b2`, `make hd3sec`, `make gain` | block benches at `CORNER=tt` (or `ss_cold`, `ss_hot`, `ff_cold`, and the crossings `ff_hot_low`, `ss_cold_bcs`, `ff_cold_wcs`); `REV=3` runs them on the revision-3 blocks of `cells/rev3` |
+| `make node2`, `make node2mc`, `make sec1`, `make outstage` | block benches of the revision-3 blocks (with `REV=3`): node 2, node 2 under 30 mismatch samples at tt, S1 alone and the output stage alone |
+| `make revision3` | every revision-3 block bench at the seven corners, written to `doc/revision3_blocks.rst` (outside CI) |
+| `make levels` | the DC chart at the five corners of the level plan, written to `doc/levels_table.rst`; `make levels REV=3` writes the revision-3 filter's at seven corners to `doc/levels_table_rev3.rst` |
 | `make crossings` | the block benches and the trim at ss_cold and the three crossings of `signoff/crossings.toml`, written to `doc/crossings.rst` (outside CI) |
 | `make banks` | rewrites the capacitor and resistor banks from `tools/gen_banks.py` |
 | `make decks` | rewrites `benches/stability.sp` and `benches/pfloop.sp` from `tools/gen_stability.py` |
@@ -110,7 +112,9 @@ pending list.
 Both `make sim` and `make test` build the virtual environment in `.venv` first. CI runs
 `.ci/run`, which installs what it needs and calls `make check`.
 
-The block benches are design aids and carry no row. `gm` prints r_x and the output
+The block benches are design aids and carry no row. `gain` runs the trim rule and then
+prints each stage's 1 MHz gain inside the filter with the terms of the gain budget (r_x/R,
+follower gains, K, r1, r2, E and alpha). `gm` prints r_x and the output
 resistance of each transconductor (node 2 also at its signal peaks), `sections` fits every section's response for f0, Q,
 gain and excess phase, `dcchart` prints every node level and every device's
 Vds - Vdsat, with the overdrive of every bank switch, `b2` drives S2's follower B2 at
@@ -122,6 +126,7 @@ each section alone to 400 mVpp differential at 25 MHz for its own HD3.
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block; the banks are written by `tools/gen_banks.py` |
+| `cells/rev3/` | the revision-3 blocks, each in place of the cell of the same name, benched alone and not yet in the filter that the rows judge; its banks are written by `tools/gen_banks.py --revision 3` |
 | `benches/` | the sign-off benches (decks and Python command benches) and `blocks/` |
 | `reefdelay/` | measurement package, trim rule, bench plumbing and the model's block benches and fits |
 | `model/` | the Verilog-A model: first-order section, biquad and offset servo |
