@@ -9,7 +9,7 @@ SEC4 := signoff/sec4.toml
 CORNER ?= tt
 REV ?= 2
 
-.PHONY: venv sim test check signoff osdi records banks decks blocks gm sections dcchart levels crossings revision3 clean
+.PHONY: venv sim test check signoff osdi records banks decks blocks gm sections dcchart levels crossings revision3 rev3sim clean
 
 # virtual environment with the measurement package's dependencies
 $(PYTHON): requirements.txt
@@ -84,6 +84,17 @@ levels: $(PYTHON)
 # into doc/revision3_blocks.rst (outside CI)
 revision3: $(PYTHON)
 	$(PYTHON) tools/blocks.py revision3
+
+# a sign-off bench on the revision-3 filter, schematic netlists, outside CI: a copy of the
+# project in build/rev3tree with cells/rev3 in place of the cells of the same name, then
+# signoff sim there (make rev3sim BENCH=trim CORNER=ss_cold); only the command benches that
+# build their filter from cells/ (trim, function, hd3) are wired for revision 3
+BENCH ?= trim
+rev3sim: $(PYTHON)
+	rm -rf build/rev3tree
+	rsync -a --exclude build --exclude .venv --exclude .git ./ build/rev3tree/
+	cp cells/rev3/*.spice build/rev3tree/cells/
+	cd build/rev3tree && signoff sim signoff/reef_delay.toml $(BENCH) --corner $(CORNER) --schematic -j 1
 
 # block benches and the trim at ss_cold and the crossings of signoff/crossings.toml,
 # into doc/crossings.rst (outside CI)

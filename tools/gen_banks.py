@@ -33,17 +33,17 @@ RESISTORS = {
     "rbank_s3": (("r4", 2000.0, "n"), ("r1", 1295.0, "n"), ("r3", 1650.0, "n")),
     "rbank_s4": (("r4", 1500.0, "n"), ("r1", 987.0, "n"), ("r3", 1240.0, "n")),
 }
-# revision 3, benched alone in cells/rev3: S1 at -6.02 dB drives S2's R1 with no follower,
-# so its node capacitor and R change and its RL switches are NMOS at the node's lower level
-REVISION3_CAPACITORS = dict(CAPACITORS, capbank_s1c=1241.0, capbank_s2c1=179.0, capbank_s2c2=100.3,
-                            capbank_s3c1=235.7, capbank_s3c2=21.3, capbank_s4c1=374.0, capbank_s4c2=20.0)
+# revision 3, in cells/rev3: S1 at -6.02 dB drives S2's R1 with no follower, its RL switches
+# are NMOS at the node's lower level, and every section is refit
+REVISION3_CAPACITORS = dict(CAPACITORS, capbank_s1c=1240.7, capbank_s2c1=159.0, capbank_s2c2=127.1,
+                            capbank_s3c1=218.2, capbank_s3c2=68.7, capbank_s4c1=386.6, capbank_s4c2=20.0)
 # the sections refit at tt in the whole revision-3 filter: R4 for unity gain, S3 and S4 at a
 # lower impedance so that C2 keeps a bank beside node 2's own capacitance
 REVISION3_RESISTORS = {
-    "rbank_s1": (("r", 1085.0, "n"), ("rl", 1598.1, "n")),
-    "rbank_s2": (("r4", 1501.0, "n"), ("r1", 1295.0, "n"), ("r3", 1650.0, "n")),
-    "rbank_s3": (("r4", 1263.4, "n"), ("r1", 1100.8, "n"), ("r3", 1402.5, "n")),
-    "rbank_s4": (("r4", 777.1, "n"), ("r1", 690.9, "n"), ("r3", 868.0, "n")),
+    "rbank_s1": (("r", 1085.0, "n"), ("rl", 1598.3, "n")),
+    "rbank_s2": (("r4", 1503.7, "n"), ("r1", 1295.0, "n"), ("r3", 1650.0, "n")),
+    "rbank_s3": (("r4", 1264.0, "n"), ("r1", 1100.8, "n"), ("r3", 1402.5, "n")),
+    "rbank_s4": (("r4", 786.9, "n"), ("r1", 690.9, "n"), ("r3", 868.0, "n")),
 }
 # r_x of the Gm1 common gate at tt (make gm REV=3: gm1pf_vref_rx_ohm), which rtune does not
 # scale; in revision 3 each numerator resistor (R4, S1's RL) carries an unswitched segment

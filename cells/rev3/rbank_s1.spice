@@ -14,10 +14,10 @@ xsr2 rs2 tb2 rb vss sg13_lv_nmos w=12.4u l=0.13u ng=1
 * unswitched part, r_x times the numerator-to-input ratio: 128 ohm
 xrlc rla rlm vss rppd w=2.0u l=0.72u
 xrl0 rlm rlb vss rppd w=1.0u l=6.48u
-xrl1 rlm rls0 vss rppd w=0.5u l=104.43u
+xrl1 rlm rls0 vss rppd w=0.5u l=104.45u
 xsrl0 rls0 tb0 rlb vss sg13_lv_nmos w=2.1u l=0.13u ng=1
-xrl2 rlm rls1 vss rppd w=0.5u l=52.08u
+xrl2 rlm rls1 vss rppd w=0.5u l=52.09u
 xsrl1 rls1 tb1 rlb vss sg13_lv_nmos w=4.2u l=0.13u ng=1
-xrl3 rlm rls2 vss rppd w=0.5u l=25.9u
+xrl3 rlm rls2 vss rppd w=0.5u l=25.91u
 xsrl2 rls2 tb2 rlb vss sg13_lv_nmos w=8.4u l=0.13u ng=1
 .ends rbank_s1

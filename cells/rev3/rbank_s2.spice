@@ -1,15 +1,15 @@
 * rbank_s2: rtune resistor bank, written by tools/gen_banks.py
 .subckt rbank_s2 r4a r4b r1a r1b r3a r3b t0 t1 t2 tb0 tb1 tb2 vdd vss
 * each branch is on at a 0 bit, so every resistor rises with the code
-* r4: 1501 ohm nominal
+* r4: 1504 ohm nominal
 * unswitched part, r_x times the numerator-to-input ratio: 101 ohm
 xr4c r4a r4m vss rppd w=2.0u l=0.51u
-xr40 r4m r4b vss rppd w=1.0u l=6.07u
-xr41 r4m r4s0 vss rppd w=0.5u l=98.07u
+xr40 r4m r4b vss rppd w=1.0u l=6.08u
+xr41 r4m r4s0 vss rppd w=0.5u l=98.25u
 xsr40 r4s0 tb0 r4b vss sg13_lv_nmos w=2.2u l=0.13u ng=1
-xr42 r4m r4s1 vss rppd w=0.5u l=48.9u
+xr42 r4m r4s1 vss rppd w=0.5u l=48.99u
 xsr41 r4s1 tb1 r4b vss sg13_lv_nmos w=4.5u l=0.13u ng=1
-xr43 r4m r4s2 vss rppd w=0.5u l=24.31u
+xr43 r4m r4s2 vss rppd w=0.5u l=24.36u
 xsr42 r4s2 tb2 r4b vss sg13_lv_nmos w=9.0u l=0.13u ng=1
 
 * r1: 1295 ohm nominal

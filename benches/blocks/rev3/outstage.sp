@@ -55,6 +55,12 @@ let x = -@n.xob.xp2p.nsg13_lv_pmos[ids] * 1e6
 echo "outstage_fold_diode_ua = $&x"
 let x = -@n.xob.xpsp.nsg13_lv_pmos[ids] * 1e6
 echo "outstage_pin_source_ua = $&x"
+let x = -@n.xob.xfp.nsg13_lv_pmos[ids] * 1e6
+echo "outstage_follower_ua = $&x"
+let x = -@n.xob.xplp.nsg13_lv_pmos[ids] * 1e6
+echo "outstage_loop_pmos_ua = $&x"
+let x = (v(ap) - v(inp)) / 100 * 1e6
+echo "outstage_input_dc_ua = $&x"
 let x = -i(vddo) * 1e3
 echo "outstage_supply_ma = $&x"
 let x = -i(vddo) * {vdd} * 1e3
@@ -96,15 +102,20 @@ if m < mr
   let mr = m
   set dr = xob.xm5p
 end
-let m = vecmin(mg(@n.xob.xnfp.nsg13_lv_nmos[vds], @n.xob.xnfp.nsg13_lv_nmos[vdss]))
+let m = vecmin(mg(@n.xob.xm5n.nsg13_lv_nmos[vds], @n.xob.xm5n.nsg13_lv_nmos[vdss]))
 if m < mr
   let mr = m
-  set dr = xob.xnfp
+  set dr = xob.xm5n
 end
-let m = vecmin(mg(@n.xob.xnfn.nsg13_lv_nmos[vds], @n.xob.xnfn.nsg13_lv_nmos[vdss]))
+let m = vecmin(mg(@n.xob.xna.nsg13_lv_nmos[vds], @n.xob.xna.nsg13_lv_nmos[vdss]))
 if m < mr
   let mr = m
-  set dr = xob.xnfn
+  set dr = xob.xna
+end
+let m = vecmin(mg(@n.xob.xnb.nsg13_lv_nmos[vds], @n.xob.xnb.nsg13_lv_nmos[vdss]))
+if m < mr
+  let mr = m
+  set dr = xob.xnb
 end
 let m = vecmin(mg(@n.xob.xn1.nsg13_lv_nmos[vds], @n.xob.xn1.nsg13_lv_nmos[vdss]))
 if m < mr
@@ -146,35 +157,25 @@ if m < mr
   let mr = m
   set dr = xob.xp5p
 end
-let m = vecmin(mg(@n.xob.xpkp.nsg13_lv_pmos[vds], @n.xob.xpkp.nsg13_lv_pmos[vdss]))
-if m < mr
-  let mr = m
-  set dr = xob.xpkp
-end
-let m = vecmin(mg(@n.xob.xpkn.nsg13_lv_pmos[vds], @n.xob.xpkn.nsg13_lv_pmos[vdss]))
-if m < mr
-  let mr = m
-  set dr = xob.xpkn
-end
-let m = vecmin(mg(@n.xob.xplp.nsg13_lv_pmos[vds], @n.xob.xplp.nsg13_lv_pmos[vdss]))
-if m < mr
-  let mr = m
-  set dr = xob.xplp
-end
-let m = vecmin(mg(@n.xob.xpln.nsg13_lv_pmos[vds], @n.xob.xpln.nsg13_lv_pmos[vdss]))
-if m < mr
-  let mr = m
-  set dr = xob.xpln
-end
 let m = vecmin(mg(@n.xob.xp2p.nsg13_lv_pmos[vds], @n.xob.xp2p.nsg13_lv_pmos[vdss]))
 if m < mr
   let mr = m
   set dr = xob.xp2p
 end
+let m = vecmin(mg(@n.xob.xp2n.nsg13_lv_pmos[vds], @n.xob.xp2n.nsg13_lv_pmos[vdss]))
+if m < mr
+  let mr = m
+  set dr = xob.xp2n
+end
 let m = vecmin(mg(@n.xob.xp4p.nsg13_lv_pmos[vds], @n.xob.xp4p.nsg13_lv_pmos[vdss]))
 if m < mr
   let mr = m
   set dr = xob.xp4p
+end
+let m = vecmin(mg(@n.xob.xp7p.nsg13_lv_pmos[vds], @n.xob.xp7p.nsg13_lv_pmos[vdss]))
+if m < mr
+  let mr = m
+  set dr = xob.xp7p
 end
 let m = vecmin(mg(@n.xob.xp3p.nsg13_lv_pmos[vds], @n.xob.xp3p.nsg13_lv_pmos[vdss]))
 if m < mr
@@ -201,10 +202,15 @@ if m < mr
   let mr = m
   set dr = xob.xq3
 end
-let m = vecmin(mg(@n.xob.xq4.nsg13_lv_pmos[vds], @n.xob.xq4.nsg13_lv_pmos[vdss]))
+let m = vecmin(mg(@n.xob.xplp.nsg13_lv_pmos[vds], @n.xob.xplp.nsg13_lv_pmos[vdss]))
 if m < mr
   let mr = m
-  set dr = xob.xq4
+  set dr = xob.xplp
+end
+let m = vecmin(mg(@n.xob.xpln.nsg13_lv_pmos[vds], @n.xob.xpln.nsg13_lv_pmos[vdss]))
+if m < mr
+  let mr = m
+  set dr = xob.xpln
 end
 let m = vecmin(mg(@n.xob.xfp.nsg13_lv_pmos[vds], @n.xob.xfp.nsg13_lv_pmos[vdss]))
 if m < mr
@@ -235,6 +241,16 @@ let m = vecmin(mg(@n.xob.xpcn.nsg13_lv_pmos[vds], @n.xob.xpcn.nsg13_lv_pmos[vdss
 if m < mr
   let mr = m
   set dr = xob.xpcn
+end
+let m = vecmin(mg(@n.xob.xpa.nsg13_lv_pmos[vds], @n.xob.xpa.nsg13_lv_pmos[vdss]))
+if m < mr
+  let mr = m
+  set dr = xob.xpa
+end
+let m = vecmin(mg(@n.xob.xpb.nsg13_lv_pmos[vds], @n.xob.xpb.nsg13_lv_pmos[vdss]))
+if m < mr
+  let mr = m
+  set dr = xob.xpb
 end
 let m = vecmin(mg(@n.xob.xpd.nsg13_lv_pmos[vds], @n.xob.xpd.nsg13_lv_pmos[vdss]))
 if m < mr
@@ -294,6 +310,12 @@ let g = db(v(outp) - v(outn))
 let ph = 180 / pi * cph(v(outp) - v(outn))
 let g1 = g[0]
 echo "outstage_gain_1mhz_db = $&g1"
+let x = mag(v(outn)[0] / v(xob.np)[0])
+echo "outstage_follower_gain = $&x"
+let x = mag(v(xob.np)[0] / (v(inp)[0] - v(inn)[0]))
+echo "outstage_load_node_gain = $&x"
+let x = mag(v(xob.xp)[0] / ((v(ap)[0] - v(inp)[0]) / 100))
+echo "outstage_rx_ohm = $&x"
 let p1 = ph[0]
 echo "outstage_phase_1mhz_deg = $&p1"
 let gt = g1 - 3.0103
@@ -324,9 +346,9 @@ set runs = 0
 repeat 3
   alter @vip[sin] = [ 0 $amp 25e6 0 0 0 ]
   alter @vin[sin] = [ 0 $amp 25e6 0 0 180 ]
-  save @n.xob.xm1p.nsg13_lv_nmos[vds] @n.xob.xm1p.nsg13_lv_nmos[vdss] @n.xob.xm1n.nsg13_lv_nmos[vds] @n.xob.xm1n.nsg13_lv_nmos[vdss] @n.xob.xm6p.nsg13_lv_nmos[vds] @n.xob.xm6p.nsg13_lv_nmos[vdss] @n.xob.xm6n.nsg13_lv_nmos[vds] @n.xob.xm6n.nsg13_lv_nmos[vdss] @n.xob.xm5p.nsg13_lv_nmos[vds] @n.xob.xm5p.nsg13_lv_nmos[vdss] @n.xob.xnfp.nsg13_lv_nmos[vds] @n.xob.xnfp.nsg13_lv_nmos[vdss] @n.xob.xnfn.nsg13_lv_nmos[vds] @n.xob.xnfn.nsg13_lv_nmos[vdss] @n.xob.xn1.nsg13_lv_nmos[vds] @n.xob.xn1.nsg13_lv_nmos[vdss] @n.xob.xn2.nsg13_lv_nmos[vds] @n.xob.xn2.nsg13_lv_nmos[vdss] @n.xob.xn3.nsg13_lv_nmos[vds] @n.xob.xn3.nsg13_lv_nmos[vdss] @n.xob.xcm.xn1.nsg13_lv_nmos[vds] @n.xob.xcm.xn1.nsg13_lv_nmos[vdss] @n.xob.xcm.xn2.nsg13_lv_nmos[vds] @n.xob.xcm.xn2.nsg13_lv_nmos[vdss] @n.xob.xcm.xn3.nsg13_lv_nmos[vds] @n.xob.xcm.xn3.nsg13_lv_nmos[vdss] @n.xob.xcm.xn4.nsg13_lv_nmos[vds] @n.xob.xcm.xn4.nsg13_lv_nmos[vdss] @n.xob.xp5p.nsg13_lv_pmos[vds] @n.xob.xp5p.nsg13_lv_pmos[vdss] @n.xob.xpkp.nsg13_lv_pmos[vds] @n.xob.xpkp.nsg13_lv_pmos[vdss] @n.xob.xpkn.nsg13_lv_pmos[vds] @n.xob.xpkn.nsg13_lv_pmos[vdss] @n.xob.xplp.nsg13_lv_pmos[vds] @n.xob.xplp.nsg13_lv_pmos[vdss] @n.xob.xpln.nsg13_lv_pmos[vds] @n.xob.xpln.nsg13_lv_pmos[vdss] @n.xob.xp2p.nsg13_lv_pmos[vds] @n.xob.xp2p.nsg13_lv_pmos[vdss] @n.xob.xp4p.nsg13_lv_pmos[vds] @n.xob.xp4p.nsg13_lv_pmos[vdss] @n.xob.xp3p.nsg13_lv_pmos[vds] @n.xob.xp3p.nsg13_lv_pmos[vdss] @n.xob.xp3n.nsg13_lv_pmos[vds] @n.xob.xp3n.nsg13_lv_pmos[vdss] @n.xob.xp6p.nsg13_lv_pmos[vds] @n.xob.xp6p.nsg13_lv_pmos[vdss] @n.xob.xp6n.nsg13_lv_pmos[vds] @n.xob.xp6n.nsg13_lv_pmos[vdss] @n.xob.xq3.nsg13_lv_pmos[vds] @n.xob.xq3.nsg13_lv_pmos[vdss] @n.xob.xq4.nsg13_lv_pmos[vds] @n.xob.xq4.nsg13_lv_pmos[vdss] @n.xob.xfp.nsg13_lv_pmos[vds] @n.xob.xfp.nsg13_lv_pmos[vdss] @n.xob.xfn.nsg13_lv_pmos[vds] @n.xob.xfn.nsg13_lv_pmos[vdss] @n.xob.xpsp.nsg13_lv_pmos[vds] @n.xob.xpsp.nsg13_lv_pmos[vdss] @n.xob.xpsn.nsg13_lv_pmos[vds] @n.xob.xpsn.nsg13_lv_pmos[vdss] @n.xob.xpcp.nsg13_lv_pmos[vds] @n.xob.xpcp.nsg13_lv_pmos[vdss] @n.xob.xpcn.nsg13_lv_pmos[vds] @n.xob.xpcn.nsg13_lv_pmos[vdss] @n.xob.xpd.nsg13_lv_pmos[vds] @n.xob.xpd.nsg13_lv_pmos[vdss] @n.xob.xpe.nsg13_lv_pmos[vds] @n.xob.xpe.nsg13_lv_pmos[vdss] @n.xob.xpnt.nsg13_lv_pmos[vds] @n.xob.xpnt.nsg13_lv_pmos[vdss] @n.xob.xpfr.nsg13_lv_pmos[vds] @n.xob.xpfr.nsg13_lv_pmos[vdss] @n.xob.xfr.nsg13_lv_pmos[vds] @n.xob.xfr.nsg13_lv_pmos[vdss] @n.xob.xcm.xp1.nsg13_lv_pmos[vds] @n.xob.xcm.xp1.nsg13_lv_pmos[vdss] @n.xob.xcm.xp2.nsg13_lv_pmos[vds] @n.xob.xcm.xp2.nsg13_lv_pmos[vdss] @n.xob.xcm.xp3.nsg13_lv_pmos[vds] @n.xob.xcm.xp3.nsg13_lv_pmos[vdss] @n.xob.xcm.xp4.nsg13_lv_pmos[vds] @n.xob.xcm.xp4.nsg13_lv_pmos[vdss] @n.xob.xcm.xp5.nsg13_lv_pmos[vds] @n.xob.xcm.xp5.nsg13_lv_pmos[vdss] v(outp) v(outn) v(xob.np)
+  save @n.xob.xm1p.nsg13_lv_nmos[vds] @n.xob.xm1p.nsg13_lv_nmos[vdss] @n.xob.xm1n.nsg13_lv_nmos[vds] @n.xob.xm1n.nsg13_lv_nmos[vdss] @n.xob.xm6p.nsg13_lv_nmos[vds] @n.xob.xm6p.nsg13_lv_nmos[vdss] @n.xob.xm6n.nsg13_lv_nmos[vds] @n.xob.xm6n.nsg13_lv_nmos[vdss] @n.xob.xm5p.nsg13_lv_nmos[vds] @n.xob.xm5p.nsg13_lv_nmos[vdss] @n.xob.xm5n.nsg13_lv_nmos[vds] @n.xob.xm5n.nsg13_lv_nmos[vdss] @n.xob.xna.nsg13_lv_nmos[vds] @n.xob.xna.nsg13_lv_nmos[vdss] @n.xob.xnb.nsg13_lv_nmos[vds] @n.xob.xnb.nsg13_lv_nmos[vdss] @n.xob.xn1.nsg13_lv_nmos[vds] @n.xob.xn1.nsg13_lv_nmos[vdss] @n.xob.xn2.nsg13_lv_nmos[vds] @n.xob.xn2.nsg13_lv_nmos[vdss] @n.xob.xn3.nsg13_lv_nmos[vds] @n.xob.xn3.nsg13_lv_nmos[vdss] @n.xob.xcm.xn1.nsg13_lv_nmos[vds] @n.xob.xcm.xn1.nsg13_lv_nmos[vdss] @n.xob.xcm.xn2.nsg13_lv_nmos[vds] @n.xob.xcm.xn2.nsg13_lv_nmos[vdss] @n.xob.xcm.xn3.nsg13_lv_nmos[vds] @n.xob.xcm.xn3.nsg13_lv_nmos[vdss] @n.xob.xcm.xn4.nsg13_lv_nmos[vds] @n.xob.xcm.xn4.nsg13_lv_nmos[vdss] @n.xob.xp5p.nsg13_lv_pmos[vds] @n.xob.xp5p.nsg13_lv_pmos[vdss] @n.xob.xp2p.nsg13_lv_pmos[vds] @n.xob.xp2p.nsg13_lv_pmos[vdss] @n.xob.xp2n.nsg13_lv_pmos[vds] @n.xob.xp2n.nsg13_lv_pmos[vdss] @n.xob.xp4p.nsg13_lv_pmos[vds] @n.xob.xp4p.nsg13_lv_pmos[vdss] @n.xob.xp7p.nsg13_lv_pmos[vds] @n.xob.xp7p.nsg13_lv_pmos[vdss] @n.xob.xp3p.nsg13_lv_pmos[vds] @n.xob.xp3p.nsg13_lv_pmos[vdss] @n.xob.xp3n.nsg13_lv_pmos[vds] @n.xob.xp3n.nsg13_lv_pmos[vdss] @n.xob.xp6p.nsg13_lv_pmos[vds] @n.xob.xp6p.nsg13_lv_pmos[vdss] @n.xob.xp6n.nsg13_lv_pmos[vds] @n.xob.xp6n.nsg13_lv_pmos[vdss] @n.xob.xq3.nsg13_lv_pmos[vds] @n.xob.xq3.nsg13_lv_pmos[vdss] @n.xob.xplp.nsg13_lv_pmos[vds] @n.xob.xplp.nsg13_lv_pmos[vdss] @n.xob.xpln.nsg13_lv_pmos[vds] @n.xob.xpln.nsg13_lv_pmos[vdss] @n.xob.xfp.nsg13_lv_pmos[vds] @n.xob.xfp.nsg13_lv_pmos[vdss] @n.xob.xfn.nsg13_lv_pmos[vds] @n.xob.xfn.nsg13_lv_pmos[vdss] @n.xob.xpsp.nsg13_lv_pmos[vds] @n.xob.xpsp.nsg13_lv_pmos[vdss] @n.xob.xpsn.nsg13_lv_pmos[vds] @n.xob.xpsn.nsg13_lv_pmos[vdss] @n.xob.xpcp.nsg13_lv_pmos[vds] @n.xob.xpcp.nsg13_lv_pmos[vdss] @n.xob.xpcn.nsg13_lv_pmos[vds] @n.xob.xpcn.nsg13_lv_pmos[vdss] @n.xob.xpa.nsg13_lv_pmos[vds] @n.xob.xpa.nsg13_lv_pmos[vdss] @n.xob.xpb.nsg13_lv_pmos[vds] @n.xob.xpb.nsg13_lv_pmos[vdss] @n.xob.xpd.nsg13_lv_pmos[vds] @n.xob.xpd.nsg13_lv_pmos[vdss] @n.xob.xpe.nsg13_lv_pmos[vds] @n.xob.xpe.nsg13_lv_pmos[vdss] @n.xob.xpnt.nsg13_lv_pmos[vds] @n.xob.xpnt.nsg13_lv_pmos[vdss] @n.xob.xpfr.nsg13_lv_pmos[vds] @n.xob.xpfr.nsg13_lv_pmos[vdss] @n.xob.xfr.nsg13_lv_pmos[vds] @n.xob.xfr.nsg13_lv_pmos[vdss] @n.xob.xcm.xp1.nsg13_lv_pmos[vds] @n.xob.xcm.xp1.nsg13_lv_pmos[vdss] @n.xob.xcm.xp2.nsg13_lv_pmos[vds] @n.xob.xcm.xp2.nsg13_lv_pmos[vdss] @n.xob.xcm.xp3.nsg13_lv_pmos[vds] @n.xob.xcm.xp3.nsg13_lv_pmos[vdss] @n.xob.xcm.xp4.nsg13_lv_pmos[vds] @n.xob.xcm.xp4.nsg13_lv_pmos[vdss] @n.xob.xcm.xp5.nsg13_lv_pmos[vds] @n.xob.xcm.xp5.nsg13_lv_pmos[vdss] v(outp) v(outn) v(xob.np) v(xob.nn) v(xob.dp) v(xob.dn) v(xob.xp) v(xob.xn) v(inp) v(inn) v(xob.sp) v(xob.sn)
   tran 0.15625n 400n 240n 0.15625n
-  linearize v(outp) v(outn) v(xob.np)
+  linearize v(outp) v(outn) v(xob.np) v(xob.nn) v(xob.dp) v(xob.dn) v(xob.xp) v(xob.xn) v(inp) v(inn) v(xob.sp) v(xob.sn)
   let n = length(time) - 1
   let w = 2 * pi * 25e6 * time[0,n-1]
   let d = (v(outp) - v(outn))[0,n-1]
@@ -340,6 +362,18 @@ repeat 3
   set amp = "$&a"
 end
 echo "outstage_hd_runs = $runs"
+let dd = (v(xob.nn) - v(xob.np))[0,n-1]
+let x = 20 * log10(hm(dd, 3 * w) / hm(dd, w))
+echo "outstage_hd3_load_dbc = $&x"
+let dd = (v(xob.dn) - v(xob.dp))[0,n-1]
+let x = 20 * log10(hm(dd, 3 * w) / hm(dd, w))
+echo "outstage_hd3_fold_dbc = $&x"
+let dd = (v(inp) - v(inn) - v(xob.xp) + v(xob.xn))[0,n-1]
+let x = 20 * log10(hm(dd, 3 * w) / hm(dd, w))
+echo "outstage_hd3_iin_dbc = $&x"
+let dd = (v(xob.sp) - v(xob.sn))[0,n-1]
+let x = 20 * log10(hm(dd, 3 * w) / hm(dd, w))
+echo "outstage_hd3_sp_dbc = $&x"
 let x = 20 * log10(hm(d, 3 * w) / f1)
 echo "outstage_hd3_dbc = $&x"
 let x = 20 * log10(hm(d, 2 * w) / f1)
@@ -378,15 +412,20 @@ if m < mr
   let mr = m
   set dr = xob.xm5p
 end
-let m = vecmin(mg(@n.xob.xnfp.nsg13_lv_nmos[vds], @n.xob.xnfp.nsg13_lv_nmos[vdss]))
+let m = vecmin(mg(@n.xob.xm5n.nsg13_lv_nmos[vds], @n.xob.xm5n.nsg13_lv_nmos[vdss]))
 if m < mr
   let mr = m
-  set dr = xob.xnfp
+  set dr = xob.xm5n
 end
-let m = vecmin(mg(@n.xob.xnfn.nsg13_lv_nmos[vds], @n.xob.xnfn.nsg13_lv_nmos[vdss]))
+let m = vecmin(mg(@n.xob.xna.nsg13_lv_nmos[vds], @n.xob.xna.nsg13_lv_nmos[vdss]))
 if m < mr
   let mr = m
-  set dr = xob.xnfn
+  set dr = xob.xna
+end
+let m = vecmin(mg(@n.xob.xnb.nsg13_lv_nmos[vds], @n.xob.xnb.nsg13_lv_nmos[vdss]))
+if m < mr
+  let mr = m
+  set dr = xob.xnb
 end
 let m = vecmin(mg(@n.xob.xn1.nsg13_lv_nmos[vds], @n.xob.xn1.nsg13_lv_nmos[vdss]))
 if m < mr
@@ -428,35 +467,25 @@ if m < mr
   let mr = m
   set dr = xob.xp5p
 end
-let m = vecmin(mg(@n.xob.xpkp.nsg13_lv_pmos[vds], @n.xob.xpkp.nsg13_lv_pmos[vdss]))
-if m < mr
-  let mr = m
-  set dr = xob.xpkp
-end
-let m = vecmin(mg(@n.xob.xpkn.nsg13_lv_pmos[vds], @n.xob.xpkn.nsg13_lv_pmos[vdss]))
-if m < mr
-  let mr = m
-  set dr = xob.xpkn
-end
-let m = vecmin(mg(@n.xob.xplp.nsg13_lv_pmos[vds], @n.xob.xplp.nsg13_lv_pmos[vdss]))
-if m < mr
-  let mr = m
-  set dr = xob.xplp
-end
-let m = vecmin(mg(@n.xob.xpln.nsg13_lv_pmos[vds], @n.xob.xpln.nsg13_lv_pmos[vdss]))
-if m < mr
-  let mr = m
-  set dr = xob.xpln
-end
 let m = vecmin(mg(@n.xob.xp2p.nsg13_lv_pmos[vds], @n.xob.xp2p.nsg13_lv_pmos[vdss]))
 if m < mr
   let mr = m
   set dr = xob.xp2p
 end
+let m = vecmin(mg(@n.xob.xp2n.nsg13_lv_pmos[vds], @n.xob.xp2n.nsg13_lv_pmos[vdss]))
+if m < mr
+  let mr = m
+  set dr = xob.xp2n
+end
 let m = vecmin(mg(@n.xob.xp4p.nsg13_lv_pmos[vds], @n.xob.xp4p.nsg13_lv_pmos[vdss]))
 if m < mr
   let mr = m
   set dr = xob.xp4p
+end
+let m = vecmin(mg(@n.xob.xp7p.nsg13_lv_pmos[vds], @n.xob.xp7p.nsg13_lv_pmos[vdss]))
+if m < mr
+  let mr = m
+  set dr = xob.xp7p
 end
 let m = vecmin(mg(@n.xob.xp3p.nsg13_lv_pmos[vds], @n.xob.xp3p.nsg13_lv_pmos[vdss]))
 if m < mr
@@ -483,10 +512,15 @@ if m < mr
   let mr = m
   set dr = xob.xq3
 end
-let m = vecmin(mg(@n.xob.xq4.nsg13_lv_pmos[vds], @n.xob.xq4.nsg13_lv_pmos[vdss]))
+let m = vecmin(mg(@n.xob.xplp.nsg13_lv_pmos[vds], @n.xob.xplp.nsg13_lv_pmos[vdss]))
 if m < mr
   let mr = m
-  set dr = xob.xq4
+  set dr = xob.xplp
+end
+let m = vecmin(mg(@n.xob.xpln.nsg13_lv_pmos[vds], @n.xob.xpln.nsg13_lv_pmos[vdss]))
+if m < mr
+  let mr = m
+  set dr = xob.xpln
 end
 let m = vecmin(mg(@n.xob.xfp.nsg13_lv_pmos[vds], @n.xob.xfp.nsg13_lv_pmos[vdss]))
 if m < mr
@@ -517,6 +551,16 @@ let m = vecmin(mg(@n.xob.xpcn.nsg13_lv_pmos[vds], @n.xob.xpcn.nsg13_lv_pmos[vdss
 if m < mr
   let mr = m
   set dr = xob.xpcn
+end
+let m = vecmin(mg(@n.xob.xpa.nsg13_lv_pmos[vds], @n.xob.xpa.nsg13_lv_pmos[vdss]))
+if m < mr
+  let mr = m
+  set dr = xob.xpa
+end
+let m = vecmin(mg(@n.xob.xpb.nsg13_lv_pmos[vds], @n.xob.xpb.nsg13_lv_pmos[vdss]))
+if m < mr
+  let mr = m
+  set dr = xob.xpb
 end
 let m = vecmin(mg(@n.xob.xpd.nsg13_lv_pmos[vds], @n.xob.xpd.nsg13_lv_pmos[vdss]))
 if m < mr
