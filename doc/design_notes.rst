@@ -869,9 +869,35 @@ then drives R3 with about as much current as X3's sink takes, so Gm3's common ga
 fold carry almost nothing, the node-2 sink pulls node 2 to ground and its regulating device
 turns off, B2 is off, and S4's output is held at 0.31 V by R4 from node 1 and the output
 stage's input. The cmfb sees that output above vref and raises the node-1 loads, which keeps
-node 1 at the rail. The state holds because nothing bounds R3's current below X3's sink:
-bounding node 1 (or B1's output), or an X3 sink larger than R3's largest current, would
-leave the fold some current in every state. Neither is built.
+node 1 at the rail. The state holds because, with B2 off, R4 carries more current
+from node 1 at the rail into S4's output (about 0.93 mA through 0.78 kohm) than B2's 670 uA
+sink takes, so the output stays above vref and the cmfb keeps pushing; revision 2's S4, with
+R4 at 1.5 kohm, needed only 0.54 mA. B2's sink was raised to 1.1 mA (sfbuf2, all three
+biquads, about 3 mW): the sections bench at tt with the second output stage and the dcchart
+bench at ss_cold, ff_cold, ff_hot_low and ss_cold_bcs then found every section at its planned
+level, and the bias core started at ss_cold_bcs too. The second output stage is kept from
+here on, its input resistors lengthened from 0.36 to 0.46 kohm for the filter's gain at tt,
+and the sections were refit once more (the sections bench in the whole filter, tt, codes
+011/100: S2 171.7 MHz Q 0.532, S3 182.2 MHz Q 0.661, S4 205.1 MHz Q 0.941, S1 0.500 at
+168.4 MHz).
+
+The trim bench on these netlists (``make rev3sim BENCH=trim CORNER=NAME``, schematic sec4,
+one run per corner at commit 33d2e0f's cells) read:
+
+=========== ============ ============ ============= ==========
+Corner      codes        fc error     gd ripple     gain
+=========== ============ ============ ============= ==========
+tt          001/100      -2.58 %      2.53 %        +0.31 dB
+ss_cold     000/000      -3.61 %      2.82 %        -0.14 dB
+ss_hot      000/000      -39.1 %      5.71 %        -0.95 dB
+ff_cold     111/101      +1.32 %      2.42 %        +1.30 dB
+=========== ============ ============ ============= ==========
+
+against -3.83 to +2.18 dB of passband gain for revision 2. At ss_hot the three biquads
+together droop 0.5 dB at 10 MHz and 3 dB at 50 MHz while each fits near its f0, which
+points at a slow term inside each loop (the node-2 sink's regulation loop, whose own
+capacitor sets its pole, or the fold's cascode at its 50 mV edge there); not found yet. At
+ff_cold the gain is 1.30 dB high, as r_x/R is 8 % low and E smaller there.
 
 The dcchart bench on the whole revision-3 filter at the reset codes (``make levels REV=3``,
 ``doc/levels_table_rev3.rst``) finds the planned levels at tt, ss_hot and ff_cold_wcs, S4 in

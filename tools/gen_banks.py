@@ -53,6 +53,7 @@ RX_OHM = 87.0
 NUMERATOR = {"rbank_s1": ("rl", "r"), "rbank_s2": ("r4", "r1"), "rbank_s3": ("r4", "r1"),
              "rbank_s4": ("r4", "r1")}
 SEGMENT_WIDTH = 2.0
+RPPD_MIN_LENGTH = 0.5
 SCALE_LOW = 0.886
 SCALE_HIGH = 1.086
 
@@ -113,9 +114,15 @@ def resistor(prefix, nominal, kind, segment=None):
     if segment:
         # unswitched part first, then the switched network from its far end
         top = f"{prefix}m"
+        # widen the bar until it is at least the kit's shortest rppd (rule Rppd.e)
+        width_c = SEGMENT_WIDTH
+        for _ in range(200):
+            if rppd_length(segment, width_c) >= RPPD_MIN_LENGTH:
+                break
+            width_c = round(width_c + 0.01, 2)
         lines += [f"* unswitched part, r_x times the numerator-to-input ratio: {segment:.0f} ohm",
-                  f"x{prefix}c {prefix}a {top} vss rppd w={SEGMENT_WIDTH}u "
-                  f"l={rppd_length(segment, SEGMENT_WIDTH)}u"]
+                  f"x{prefix}c {prefix}a {top} vss rppd w={width_c}u "
+                  f"l={rppd_length(segment, width_c)}u"]
     lines += [f"x{prefix}0 {top} {prefix}b vss rppd w={width}u l={rppd_length(1 / base, width)}u"]
     for bit, conductance in enumerate(steps):
         narrow = 0.5
