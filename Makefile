@@ -98,3 +98,9 @@ clean:
 layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=build/gds/sec4.gds -rd png=doc/sec4_layout.png -r tools/sec4_layout.py
+
+# revision-3 sec4 (the cells of cells/rev3) drawn into build/gds/sec4_rev3.gds, no picture
+.PHONY: layout3
+layout3:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd rev=3 -rd out=build/gds/sec4_rev3.gds -r tools/sec4_layout.py

@@ -5,7 +5,8 @@ import re
 import pya
 
 # Run by make layout: klayout -zz -rd out=build/gds/sec4.gds [-rd png=doc/sec4_layout.png] -r tools/sec4_layout.py
-# with KLAYOUT_PATH pointing at the kit's klayout folder.
+# with KLAYOUT_PATH pointing at the kit's klayout folder; -rd rev=3 (make layout3) draws revision 3, the cells of
+# cells/rev3, with its banks read from there.
 #
 # Floorplan: rows of devices stacked bottom to top, each row mirrored about the centre line x = 0 with the
 # halves swapped, so that every p-half shape has an n-half twin at -x. Each integrating node has a cluster of
@@ -21,6 +22,8 @@ import pya
 # R3's) are joined inside their rows, bar to bar and to their switches, so that only the resistor's two ends
 # and the switches' gates rise from them. Every wire is one straight rectangle.
 
+REV = int(globals().get('rev', 2))
+CELLS = 'cells/rev3' if REV == 3 else 'cells'
 NM = 1000                                   # database units per um
 ly = pya.Layout()
 ly.dbu = 0.001
@@ -151,18 +154,22 @@ class Row:
         alternate ends, node a's end on top next to the channel and the far end at the bottom, where a Metal2
         link joins it to its switch's drain (b, gate g, source s) in the slot beside it, on the outer side.
         Only node a rises to the channel: the branch's own nets get no stub and no track, so an off branch
-        hanging from node a carries little wiring."""
+        hanging from node a carries little wiring. A switch too wide for one finger under the row's top line
+        (whose bars the link would cross) gets as many as it needs."""
         lp = round(l / k, 2)
         wn, ln = um(w), um(lp)
         y0 = self.y0 + um(self.rtop) - ln
         ybot, ytop = y0 - 280, y0 + ln + 280
         pitch = wn + 400 + GAP
+        ng = 1
+        while um(wsw / ng) > um(self.rtop) - 500:
+            ng += 1
         if not self.flip:
-            yd, sx0, sx1 = self.mos('nmos', wsw, 0.13, 1, b, g, s, local=(b,))
+            yd, sx0, sx1 = self.mos('nmos', wsw, 0.13, ng, b, g, s, local=(b,))
         xs = [self.x + (i if self.flip else k - 1 - i) * pitch for i in range(k)]     # piece i's slot
         self.x += k * pitch
         if self.flip:
-            yd, sx0, sx1 = self.mos('nmos', wsw, 0.13, 1, b, g, s, local=(b,))
+            yd, sx0, sx1 = self.mos('nmos', wsw, 0.13, ng, b, g, s, local=(b,))
         for i, x0 in enumerate(xs):
             pcell('rppd', x0 + 200, y0, w=f'{w}u', l=f'{lp}u', b=0)
             for y in (ybot, ytop):
@@ -348,7 +355,7 @@ def base(w, l, a, b):
 
 def capbank(name):
     """The units of a capacitor bank as cells/NAME.spice has them: (side, bottom net) and switch widths."""
-    text = open(f'cells/{name}.spice').read()
+    text = open(f'{CELLS}/{name}.spice').read()
     caps = [(float(s), 'vss' if p == 'vss' else f'q{name[-1]}{p[1]}{{h}}')
             for p, s in re.findall(r'^xc\d \S+ (\S+) cap_cmim w=([\d.]+)u', text, re.M)]
     switches = [float(s) for s in re.findall(r'^xs\d \S+ \S+ \S+ \S+ sg13_lv_nmos w=([\d.]+)u', text, re.M)]
@@ -358,10 +365,18 @@ def capbank(name):
 def rbank(name):
     """Each resistor of a resistor bank as cells/NAME.spice has it: bars (w, l), main bar first, and the
     switch widths."""
-    text = open(f'cells/{name}.spice').read()
+    text = open(f'{CELLS}/{name}.spice').read()
     return {r: ([(float(w), float(l)) for w, l in re.findall(rf'^x{r}\d \S+ \S+ \S+ rppd w=([\d.]+)u l=([\d.]+)u', text, re.M)],
                 [float(w) for w in re.findall(rf'^xs{r}\d \S+ \S+ \S+ \S+ sg13_lv_nmos w=([\d.]+)u', text, re.M)])
             for r in ('r4', 'r1', 'r3')}
+
+
+def r4c(name):
+    """R4's unswitched segment (revision 3), as a bar the kit can draw: l at least Rppd.e's 0.5 um, the same
+    squares."""
+    text = open(f'{CELLS}/{name}.spice').read()
+    w, l = (float(v) for v in re.search(r'^xr4c \S+ \S+ \S+ rppd w=([\d.]+)u l=([\d.]+)u', text, re.M).groups())
+    return (round(w * 0.5 / l, 2), 0.5) if l < 0.5 else (w, l)
 
 
 RB = rbank('rbank_s4')
@@ -440,6 +455,61 @@ ROWS = [
 ]
 PORTS = ['inp', 'inn', 'outp', 'outn', 'cmp', 'cmn', 'ct0', 'ct1', 'ct2', 'rt0', 'rt1', 'rt2', 'rtb0', 'rtb1',
          'rtb2', 'ibias', 'vbn', 'vbp', 'vbx', 'vbl', 'vref', 'vrl', 'vdd', 'vss']
+
+# revision 3 in the same floorplan. Gm3's fold is cascoded (xp6, its wide-swing gate xp7 with xm9 and C7) and its
+# node-2 sink cascode regulated (xm8 driven by xm10, xp8 and C10); C7 and C10 sit with C2, outside its units, so
+# that no spine passes a node's capacitor row; xm9 mirrors the X sinks' line in their row. Gm1's replica folds
+# through xd and xe, its X sink is one device on vbs; R4 gets its unswitched segment R4c from node 1 to R4m, where
+# the main bar and the branches hang, nearest the centre line (R4's main bar around it, A B [C D D C] B A).
+if REV == 3:
+    assert [r[0] for r in ROWS] == list('cnpnpnrnrpnccccc')
+    R4M = base(*RB['r4'][0][0], 'r4m{h}', 'out{h}')
+    ROWS = [
+        # C2 at node 2 with C7 and C10 outermost
+        ('c', [('n', ('c', 14, 'vbc{h}', 'vdd')), ('n', ('c', 14, 'vbcn{h}', 'vss'))]
+         + [('n', ('c', s, 'n2{h}', q)) for s, q in C2], [(None, ('s',))]),
+        # node 2's NMOS: C2's switches, B2's sink, the regulating xm10, Gm3's gate diode and common gate, then
+        # the cascode into node 2 and B2 with its gate on node 2 nearest the centre line
+        ('n', [d for i, w in enumerate(SW2) for d in pair('n', w, 0.13, 1, f'q2{i}{{h}}', f'ct{i}', 'vss')]
+         + pair('n', 335, 0.5, 34, 'out{h}', 'vbl', 'vss') + pair('n', 11, 1.5, 1, 'vbcn{h}', 's7{h}', 'vss')
+         + pair('n', 1.2, 0.13, 1, 'g3{h}', 'g3{h}', 'vss') + pair('n', 28, 0.13, 7, 'd1{h}', 'g3{h}', 'x3{h}')
+         + pair('n', 80, 0.26, 16, 'n2{h}', 'vbcn{h}', 's7{h}') + pair('n', 90, 0.35, 9, 'vdd', 'n2{h}', 'out{h}'),
+         []),
+        # node 2's PMOS: Gm3's gate-node source, xm10's load and the cascode's gate diode, the feedback and the
+        # fold diode, then the fold output and its cascode into node 2
+        ('p', pair('p', 12, 1, 2, 'g3{h}', 'vbp', 'vdd') + pair('p', 1, 0.5, 1, 'vbcn{h}', 'vbp', 'vdd')
+         + pair('p', 1.27, 0.26, 1, 'vbc{h}', 'vbc{h}', 'vdd') + pair('p', 15, 0.26, 3, 'g3{h}', 'd1{h}', 'vdd')
+         + pair('p', 120, 0.26, 24, 'd1{h}', 'd1{h}', 'vdd') + pair('p', 120, 0.26, 24, 'c3{h}', 'd1{h}', 'vdd')
+         + pair('p', 200, 0.35, 40, 'n2{h}', 'vbc{h}', 'c3{h}'), []),
+        ROWS[3], ROWS[4],                       # the cmfb
+        # the cascode gate's sink and the node-2 and X3 sinks of Gm3 on one bias line
+        ('n', pair('n', 20, 1, 2, 'vbc{h}', 'vbx', 'vss') + pair('n', 266, 1, 38, 's7{h}', 'vbx', 'vss')
+         + pair('n', 329, 1, 47, 'x3{h}', 'vbx', 'vss'), []),
+        ROWS[6],                                # the cmfb's sensing pair, R1 and R3
+        # B1's sink and Gm1's X sink
+        ('n', pair('n', 100, 0.5, 10, 'b1{h}', 'vbl', 'vss') + pair('n', 630, 1, 63, 'x1{h}', 'vbs', 'vss'), []),
+        # R4 as in revision 2, its branches and main bar from R4m, R4c at the centre
+        ('r', DUMMY
+         + [('p', ('b', w, l, k, 'r4m{h}', f'r4s{i}{{h}}', ws, f'rtb{i}', 'out{h}'))
+            for i, ((w, l), ws, k) in enumerate(zip(RB['r4'][0][1:], RB['r4'][1], (5, 3, 1)))],
+         R4M[:2] + base(*r4c('rbank_s4'), 'n1{h}', 'r4m{h}') + R4M[2:]),
+        # node 1's PMOS: the load mirror and cmfb output diodes at the row's ends, Gm1's replica and gate-node
+        # sources, then the node-1 loads nearest the centre line
+        ('p', [(None, ('p', 7, 0.5, 1, 'dl', 'dl', 'vdd')), (None, ('p', 4, 0.5, 1, 'ctl', 'ctl', 'vdd'))]
+         + pair('p', 12, 1, 2, 'd2{h}', 'vbp', 'vdd') + pair('p', 12, 1, 2, 'g1{h}', 'vbp', 'vdd')
+         + pair('p', 12, 1, 2, 'g1{h}', 'vbp', 'vdd')
+         + pair('p', 48, 0.5, 6, 'n1{h}', 'ctl', 'vdd') + pair('p', 80, 0.5, 8, 'n1{h}', 'dl', 'vdd'), []),
+        # node 1's NMOS: C1's switches, the replica's fold pair xd and xe, Gm1's gate diode and replica, then B1
+        # with its gate on node 1 and the common gate into node 1 nearest the centre line
+        ('n', [d for i, w in enumerate(SW1) for d in pair('n', w, 0.13, 1, f'q1{i}{{h}}', f'ct{i}', 'vss')]
+         + pair('n', 2, 0.5, 1, 'd2{h}', 'd2{h}', 'vss') + pair('n', 2, 0.5, 1, 'g1{h}', 'd2{h}', 'vss')
+         + pair('n', 1.2, 0.13, 1, 'g1{h}', 'g1{h}', 'vss')
+         + pair('n', 3.5, 0.13, 1, 'd2{h}', 'g1{h}', 'x1{h}')
+         + pair('n', 40, 0.5, 8, 'vdd', 'n1{h}', 'b1{h}') + pair('n', 28, 0.13, 7, 'n1{h}', 'g1{h}', 'x1{h}'), []),
+        ROWS[11],                               # C1
+        CMFB_CAP, CMFB_CAP, CMFB_CAP, CMFB_CAP,
+    ]
+    PORTS = PORTS[:-2] + ['vbs'] + PORTS[-2:]
 
 
 def build(rows, ports):
