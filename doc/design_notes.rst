@@ -744,6 +744,23 @@ diode with a current subtraction, and a smaller follower) read -17 % to +20 % an
 +9.1 % and were reverted. alpha of gm1pf holds within 0.6 % of tt; gm3pf's moves 3 % with
 its fold mirror's ratio.
 
+A fourth attempt took on T0 alone (the gm bench of revision 3, one corner at a time; none
+kept, so ``cells/rev3`` is unchanged by it). The measured loop gain splits into three
+factors, T0 = (gm2/gm5)(xe/xd)/(1 + L_d2)/(1 + L_g), where L_d2 (0.14 to 0.27) is the share
+of xm2's current lost at its drain node to output conductance and L_g (0.08 to 0.15) the
+conductance load on the gate node; both grow at the hot corners, and they, more than gm2/gm5
+(-4.3 % to +6.3 %), move T0. xm5 at xm2's density over an rppd source resistor moved r_x/R
+to +13.2 % at ss_cold and -13.2 % at ff_cold, since T0 then follows gm R in the same
+direction as the common gate's own error. xm5 as a like device held by a flipped voltage
+follower held gm2/gm5 within -0.8 % to +3.6 % with the gate node's pole at 1.1 to 1.6 GHz,
+but T0 still moved -0.027 to +0.039 and the follower lacked 66 mV at ff_hot_low; with a
+cascode over xm2 as well, T0 held -0.017 to +0.026 but xm2 fell into triode and the pole to
+355 to 560 MHz. Beside T0, xm1's gm R itself moves -10.4 % (ss_cold_bcs) to +5.2 %
+(ff_cold_wcs), following the common gate's current error of -2.5 % to +12.5 %, which comes
+from the replica X-sink lines (X against the replica's X level, up to 26 mV apart) and the
+core's gm Rb. That term has to be closed first: with T0 held and gm R still moving, r_x/R
+gets worse at ss_cold.
+
 Node 2 with a cascode
 ~~~~~~~~~~~~~~~~~~~~~
 
@@ -765,9 +782,11 @@ to 150 kohm (lv NMOS gm/gds near 20 at these currents). Node 2 rests one B2 Vgs 
    from -23.0 degrees (ff_cold) to -35.4 degrees (ss_hot) against the plan's +/- 1.5. B2's
    sink keeps only 5 to 37 mV at the low peak at tt, ss_hot, ff_hot_low and ss_cold_bcs: its
    Vdsat comes from the vbl line and its level from vref, which sfbuf2 cannot move. This was
-   run on the bias of the first r_x attempt; on the final bias (``make revision3``) node 2
-   reads 263 to 617 kohm at rest and at least 205 kohm at the peaks, under 300 kohm at rest
-   at ss_cold_bcs only, with the sink's cascode at 38 mV and B2's sink at -3 mV at ff_hot_low.
+   run on the bias of the first r_x attempt. On the final bias and with B2's sink at 1.1 mA
+   (the revision-3 filter below), which lifts node 2 by B2's larger Vgs, ``make revision3``
+   reads 224 to 586 kohm at rest and 159 to 529 kohm at the peaks, under 300 kohm at
+   ff_hot_low and ss_cold_bcs and under 200 kohm at a peak at ss_hot and ss_cold_bcs, and B2's
+   sink at -7 mV at ff_hot_low.
 
 S1 without a follower
 ~~~~~~~~~~~~~~~~~~~~~
@@ -900,7 +919,41 @@ capacitor sets its pole, or the fold's cascode at its 50 mV edge there); not fou
 ff_cold the gain is 1.30 dB high, as r_x/R is 8 % low and E smaller there.
 
 The dcchart bench on the whole revision-3 filter at the reset codes (``make levels REV=3``,
-``doc/levels_table_rev3.rst``) finds the planned levels at tt, ss_hot and ff_cold_wcs, S4 in
-the second operating point at ss_cold, ff_hot_low and ff_cold (at ff_cold every biquad), and
-at ss_cold_bcs the constant-gm core not started (vrl at 1 mV and 4.6 mA of supply current):
-the cascoded core of the r_x notes has not had its start-up checked.
+``doc/levels_table_rev3.rst``) with B2's sink at 670 uA found S4 in the second operating
+point at ss_cold, ff_hot_low and ff_cold (at ff_cold every biquad) and the constant-gm core
+not started at ss_cold_bcs; with the 1.1 mA sink of the note above it finds every section at its level
+at the seven corners and the core started. The core's start-up in a supply ramp has not been
+run.
+
+Drawn sec4 of revision 3
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tools/sec4_layout.py`` draws the revision-3 sec4 with ``-rd rev=3`` (``make layout3``,
+``build/gds/sec4_rev3.gds``, the banks read from ``cells/rev3``); without it the script
+draws today's sec4 unchanged (KLayout's LayoutDiff of the two drawings: same). The new
+devices are pairs split between the halves and interdigitated like the rest, the node
+devices nearest the centre line; the fold cascode's and the regulation loop's capacitors sit
+in C2's row outside C2's units, the cascode bias xm9 with the vbx sinks, and R4's
+unswitched segment as two half-width bars in common centroid inside R4's main bars. R1's,
+R3's and R4's widest switches now take as many fingers as keep their drain bars under the
+resistors' top bar (two at most in revision 3, one in revision 2). In a scratch tree with
+``cells/rev3`` over ``cells/``, ``signoff run signoff/sec4.toml --only drc`` found no
+violation, and ``--only lvs`` matched once R4's unswitched segment was drawn at the kit's
+0.5 um minimum length (``tools/gen_banks.py`` now widens that bar instead of going shorter).
+The drawing is 253 x 555 um (140,716 um2, against 93,997 um2), set by the X-sink row, with
+66 to 68 fF of wiring on node 1, 70 to 71 fF on node 2 and 117 to 155 fF on the X nodes
+(55, 55 and 108 to 123 fF for revision 2). The sec4 row and the planted layout fault were
+not run on it, and ``signoff/sec4.toml`` still names revision 2's ports.
+
+HD3 of revision 3
+~~~~~~~~~~~~~~~~~
+
+The hd3 bench on the revision-3 netlists (schematic sec4, the same cells as the trim runs
+above) reached 398.5 mVpp at tt and 399.3 mVpp at ss_cold and read -38.0 and -31.7 dBc
+(revision 2: -40.5 and -26.7 dBc). Its tt transient with every section output saved, read by
+one DFT bin per harmonic over the same four periods, gives S1's output -52.1 dBc at
++/- 53 mV a side, S2's -50.6, S3's -47.2, S4's -42.7 and the pins -38.0 dBc, so the products
+add in phase from S1 on and the output stage adds about 5 dB. S1 alone reads -53.4 dBc at tt
+and -45.5 dBc at ss_cold in its own bench, against the plan's -66 dBc, and the output stage
+alone -57.8 dBc at tt against -62 dBc: the half swing alone does not bring HD3 to -42 dBc
+while S1 and the output stage stay this far from their shares.

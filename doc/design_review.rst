@@ -306,9 +306,9 @@ named bench on the schematic; at tt unless a corner is named.
        copy (wide-swing bias), with no replica of the mirror under it; the node-2 sink's
        cascode is regulated by one device.
      - Block bench node2 (``make node2 REV=3 CORNER=NAME``, ``make revision3``) at the
-       seven corners: node 2 263 to 617 kohm at rest and at least 205 kohm at the
-       +/- 68 mV peaks (under 300 kohm at rest at ss_cold_bcs), the fold and its cascode
-       50 mV over Vdsat; node2mc, 30 samples at tt. Revision 3 is not in the filter yet
+       seven corners: node 2 224 to 586 kohm at rest and 159 to 529 kohm at the
+       +/- 68 mV peaks, under 300 kohm at ff_hot_low and ss_cold_bcs and under 200 kohm
+       at ss_hot and ss_cold_bcs; node2mc, 30 samples at tt. Revision 3 is not in the filter yet
        (pending node2_resistance, rev3_integration).
    * - R30
      - A phase-lead capacitor across R3 follows the RC corner while the cascode's source

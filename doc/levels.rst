@@ -74,10 +74,9 @@ current through the lines vbs2 (R1 of S2 from vrl), vbs3 and vbs4 (from vref).
 The levels and margins of each revision-3 block in its own bench, at rest and at the
 half-swing peaks, at the seven corners, are in ``revision3_blocks.rst`` (``make
 revision3``). The table below is the dcchart bench on the whole revision-3 filter at the
-reset codes (``make levels REV=3``), written before the filter works at every corner: at tt,
-ss_hot and ff_cold_wcs every section sits at its planned level, while at ss_cold,
-ff_hot_low and ff_cold S4 (and at ff_cold every biquad) rests in the second operating point
-of the design notes, with node 2 near 0 V and node 1 near the rail, and at ss_cold_bcs the
-bias core did not start (vrl at 1 mV, 4.6 mA of supply current).
+reset codes (``make levels REV=3``): every section sits at its planned level at the seven
+corners, with 18.6 mA of supply current at tt (22.3 mW). Its smallest section margin at
+rest is 10 to 32 mV, under the 50 mV of the plan, and the margins at the signal peaks are
+in the block tables only.
 
 .. include:: levels_table_rev3.rst

@@ -7,32 +7,32 @@ Node levels (V)
 ================================== ============ ============ ============ ============ ============ ============ ============
 Node                               tt           ss_cold      ss_hot       ff_cold      ff_hot_low   ss_cold_bcs  ff_cold_wcs 
 ================================== ============ ============ ============ ============ ============ ============ ============
-S1 midpoint reference vrl                 0.404        0.338        0.399        0.398        0.438        0.001        0.375
-S1 X                                      0.191        0.172        0.196        0.177        0.224        0.444        0.167
-S1 output                                 0.407        0.373        0.401        0.356        0.478        0.001        0.378
-S2 X1                                     0.191        0.164        0.194        0.191        0.214        0.001        0.170
-S2 node 1                                 0.632        0.552        0.641        1.213        0.673        0.071        0.585
-S2 B1 output                              0.242        0.130        0.236        0.705        0.317        0.011        0.220
-S2 X3                                     0.211        0.166        0.205        0.284        0.234        0.064        0.200
-S2 node 2                                 0.545        0.573        0.557        0.004        0.382        0.502        0.548
-S2 output                                 0.201        0.158        0.205        0.234        0.160        0.071        0.201
-S3 X1                                     0.191        0.160        0.194        0.197        0.208        0.065        0.170
-S3 node 1                                 0.626        0.558        0.635        1.211        0.657        0.135        0.582
-S3 B1 output                              0.238        0.135        0.231        0.701        0.304        0.013        0.217
-S3 X3                                     0.211        0.166        0.205        0.316        0.234        0.065        0.200
-S3 node 2                                 0.536        0.664        0.544        0.001        0.502        0.583        0.545
-S3 output                                 0.201        0.222        0.202        0.268        0.234        0.135        0.201
-S4 X1                                     0.190        0.172        0.193        0.204        0.220        0.124        0.169
-S4 node 1                                 0.614        0.954        0.623        1.197        0.893        0.143        0.574
-S4 B1 output                              0.228        0.418        0.221        0.684        0.453        0.021        0.210
-S4 X3                                     0.211        0.255        0.205        0.420        0.264        0.069        0.200
-S4 node 2                                 0.492        0.001        0.494        0.000        0.032        0.590        0.520
-S4 output                                 0.203        0.335        0.207        0.448        0.303        0.143        0.202
-output pins                               0.601        0.562        0.632        0.439        0.470        0.671        0.605
-section output reference vref             0.200        0.190        0.202        0.193        0.195        0.183        0.201
-X-sink line vbs2                          0.262        0.332        0.260        0.264        0.195        0.134        0.255
-X-sink line vbs3                          0.241        0.318        0.237        0.247        0.168        0.224        0.241
-X-sink line vbs4                          0.243        0.320        0.239        0.248        0.169        0.249        0.243
+S1 midpoint reference vrl                 0.404        0.338        0.399        0.398        0.438        0.360        0.375
+S1 X                                      0.191        0.164        0.196        0.183        0.214        0.179        0.167
+S1 output                                 0.407        0.340        0.401        0.401        0.442        0.363        0.378
+S2 X1                                     0.191        0.162        0.194        0.185        0.212        0.176        0.170
+S2 node 1                                 0.632        0.551        0.640        0.610        0.672        0.570        0.585
+S2 B1 output                              0.242        0.129        0.235        0.239        0.317        0.145        0.220
+S2 X3                                     0.211        0.166        0.205        0.213        0.234        0.178        0.200
+S2 node 2                                 0.601        0.663        0.621        0.574        0.519        0.651        0.591
+S2 output                                 0.201        0.191        0.205        0.193        0.196        0.187        0.201
+S3 X1                                     0.191        0.162        0.194        0.185        0.211        0.176        0.170
+S3 node 1                                 0.626        0.558        0.635        0.605        0.656        0.576        0.581
+S3 B1 output                              0.238        0.135        0.231        0.235        0.304        0.150        0.217
+S3 X3                                     0.211        0.166        0.205        0.213        0.234        0.178        0.200
+S3 node 2                                 0.595        0.660        0.612        0.570        0.514        0.645        0.589
+S3 output                                 0.201        0.190        0.202        0.193        0.197        0.187        0.201
+S4 X1                                     0.190        0.162        0.193        0.185        0.209        0.176        0.169
+S4 node 1                                 0.614        0.573        0.623        0.595        0.624        0.589        0.574
+S4 B1 output                              0.228        0.146        0.221        0.227        0.278        0.161        0.210
+S4 X3                                     0.211        0.166        0.205        0.213        0.234        0.178        0.200
+S4 node 2                                 0.566        0.637        0.583        0.542        0.474        0.614        0.568
+S4 output                                 0.203        0.192        0.207        0.195        0.198        0.189        0.202
+output pins                               0.639        0.707        0.658        0.618        0.543        0.672        0.661
+section output reference vref             0.200        0.190        0.202        0.193        0.195        0.186        0.201
+X-sink line vbs2                          0.262        0.332        0.260        0.264        0.195        0.342        0.255
+X-sink line vbs3                          0.241        0.318        0.237        0.247        0.168        0.324        0.241
+X-sink line vbs4                          0.243        0.320        0.239        0.248        0.169        0.325        0.243
 ================================== ============ ============ ============ ============ ============ ============ ============
 
 Branch currents (uA)
@@ -41,16 +41,16 @@ Branch currents (uA)
 ================================== ============ ============ ============ ============ ============ ============ ============
 Branch                             tt           ss_cold      ss_hot       ff_cold      ff_hot_low   ss_cold_bcs  ff_cold_wcs 
 ================================== ============ ============ ============ ============ ============ ============ ============
-S1 common gate                            198.4         75.9        155.5        326.0        189.3          0.0        204.4
-S2 common gate of Gm1                     259.2        150.4        228.3        337.9        319.4          0.0        221.1
-S2 common gate of Gm3                     242.0        183.5        211.5         19.6        294.7         35.8        212.0
-S4 common gate of Gm1                     261.9        148.2        232.1        219.6        325.2          0.0        223.2
-S4 common gate of Gm3                     241.9          4.8        211.3          0.1        117.7         61.1        212.0
-S2 B1                                     201.0        114.7        176.5        565.9        261.6          0.0        203.3
-S2 B2                                     318.5        234.1        273.9          0.0        185.9        403.4        429.1
-S2 node-1 load                            313.2        234.5        299.3        826.4        411.7          0.0        233.4
-S1 cmfb X sink                            248.4        239.2        197.5        336.3        238.9         49.2        269.5
-supply current (mA)                       15.34        11.50        13.50        17.90        18.07         4.56        14.76
+S1 common gate                            198.4        116.5        155.4        250.3        243.8        146.0        204.5
+S2 common gate of Gm1                     259.2        169.2        228.2        285.1        344.6        220.7        221.1
+S2 common gate of Gm3                     242.1        183.8        211.7        270.9        295.2        237.0        212.1
+S4 common gate of Gm1                     261.9        168.7        232.0        286.0        353.9        218.7        223.2
+S4 common gate of Gm3                     242.0        183.7        211.5        270.8        295.0        236.8        212.1
+S2 B1                                     200.8        114.2        176.2        213.3        261.0        115.6        203.2
+S2 B2                                     698.3        616.0        610.2        745.1        672.0        540.2        839.1
+S2 node-1 load                            312.5        233.8        298.5        314.9        410.7        306.2        232.9
+S1 cmfb X sink                            248.3        236.4        197.4        331.4        237.2        287.0        269.5
+supply current (mA)                       18.55        14.14        16.43        20.24        21.47        15.74        18.28
 ================================== ============ ============ ============ ============ ============ ============ ============
 
 Smallest Vds - Vdsat of the conducting section devices at rest (V)
@@ -59,5 +59,5 @@ Smallest Vds - Vdsat of the conducting section devices at rest (V)
 ================================== ============ ============ ============ ============ ============ ============ ============
                                    tt           ss_cold      ss_hot       ff_cold      ff_hot_low   ss_cold_bcs  ff_cold_wcs 
 ================================== ============ ============ ============ ============ ============ ============ ============
-margin                                    0.021       -0.341        0.010       -0.576       -0.383       -0.094        0.022
+margin                                    0.021        0.024        0.010        0.031        0.021        0.032        0.022
 ================================== ============ ============ ============ ============ ============ ============ ============

@@ -35,6 +35,9 @@ lb cmsb cmrb 1e9
 vt t 0 dc 0 ac 1
 cb t cmrb 1
 
+* the 25 MHz transient stalls at ff_cold with the header's reltol of 1e-4; at 3e-4 and 1e-3
+* it finishes and HD3 agrees within 0.03 dB
+.options reltol=3e-4
 .control
 set num_threads=1
 define hc(y, w) mean(y * cos(w)) - j(mean(y * sin(w)))

@@ -60,6 +60,16 @@ The rows that are not met, and every part not built yet, are listed with their r
 model's, one half's R3 of S3 drawn longer, on model_hd2);
 `signoff run signoff/sec4.toml` ended `SIGNOFF PASS` with its layout fault caught.
 
+Revision 3 of the plan (half internal swing, vref near 0.21 V, a cascode on node 2, every
+common gate on the constant-gm current with replica X sinks, S1 at -6.02 dB with no follower,
+an output stage at +6.02 dB) is built in `cells/rev3`, with each block benched alone at the
+seven corners (`make revision3`, `doc/revision3_blocks.rst`), the whole revision-3 filter's
+level table (`make levels REV=3`) and its sec4 drawn (`make layout3`). It is not yet the
+filter that the rows judge: on the schematic (`make rev3sim BENCH=trim CORNER=NAME`) it trims
+to +0.31, -0.14, -0.95 and +1.30 dB of passband gain at tt, ss_cold, ss_hot and ff_cold,
+misses fc at ss_hot, and its HD3 reads -38.0 dBc at tt and -31.7 dBc at ss_cold; the design
+notes (revision-3 blocks) give each attempt, and `signoff/pending` what is open.
+
 The Verilog-A model (`model/`, compiled by OpenVAF) carries each section's w0, Q, gain, a2,
 a3 and offset and the offset servo's rate and pole, all fitted by the model bench from block
 simulations at the corner and trimmed codes of the same run (design notes, the Verilog-A
