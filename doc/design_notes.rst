@@ -913,10 +913,9 @@ ff_cold     111/101      +1.32 %      2.42 %        +1.30 dB
 =========== ============ ============ ============= ==========
 
 against -3.83 to +2.18 dB of passband gain for revision 2. At ss_hot the three biquads
-together droop 0.5 dB at 10 MHz and 3 dB at 50 MHz while each fits near its f0, which
-points at a slow term inside each loop (the node-2 sink's regulation loop, whose own
-capacitor sets its pole, or the fold's cascode at its 50 mV edge there); not found yet. At
-ff_cold the gain is 1.30 dB high, as r_x/R is 8 % low and E smaller there.
+together droop 0.5 dB at 10 MHz and 3 dB at 50 MHz while each fits near its f0. At
+ff_cold the gain is 1.30 dB high, as r_x/R is 8 % low and E smaller there. The droop at
+ss_hot is taken apart in the next note.
 
 The dcchart bench on the whole revision-3 filter at the reset codes (``make levels REV=3``,
 ``doc/levels_table_rev3.rst``) with B2's sink at 670 uA found S4 in the second operating
@@ -924,6 +923,59 @@ point at ss_cold, ff_hot_low and ff_cold (at ff_cold every biquad) and the const
 not started at ss_cold_bcs; with the 1.1 mA sink of the note above it finds every section at its level
 at the seven corners and the core started. The core's start-up in a supply ramp has not been
 run.
+
+The droop at ss_hot
+~~~~~~~~~~~~~~~~~~~
+
+The sections bench in the whole revision-3 filter at codes 000/000 (``make sections
+REV=3``, its deck with the code sources set to 000/000, same cells as the trim table above)
+puts the chain's -3 dB point from S1's input to S4's output at 141.3 MHz at tt and
+63.1 MHz at ss_hot. S2 droops 0.37 dB at 30 MHz at tt and 0.69 dB at ss_hot, where a
+biquad of its fitted f0 and Q would droop 0.11 and 0.25 dB: at low frequency each biquad
+behaves as one of Q near 0.38 at tt and 0.36 at ss_hot, and the fitted Q near f0 comes from
+a phase lag. The same
+deck with the corner's parts taken one at a time:
+
+=================================================== ===========
+Devices, passives, temperature                      chain fc
+=================================================== ===========
+tt, typical, 27 C                                   141.3 MHz
+tt, typical, 85 C                                   105.9 MHz
+ss, wcs, 27 C                                       94.4 MHz
+ss, typical, 85 C                                   53.1 MHz
+ss, wcs, 85 C (ss_hot)                              63.1 MHz
+=================================================== ===========
+
+so the MOS devices and their temperature move it, not R and C, which move it the other way.
+Two terms do it, read by injecting a differential AC current into S2's node 1 and then into
+its node 2 with the input at rest (the node-1 admittance from the ratio of S2's output to
+node 1 through R4, and the Gm3 path from node 1 to the output). These decks are copies of
+the sections deck with the codes, corner lines, injected currents or added conductances
+stated here, run in a scratch folder and not kept in the project:
+
+- Node 1's own conductance. The gain bench's operating point gives node 1 4.0 kohm at tt
+  and at ss_hot (``tools/blocks.py gain --revision 3 --ctune 0 --rtune 0``): Gm1's common-gate device at
+  0.13 um (gds 0.24 mS, raised only by gm r_x = 0.34 since its source is the
+  positive-feedback X node) is 0.18 mS of it and the node-1 loads 0.066 mS at tt, 0.084 mS
+  at ss_hot. Against R4's 0.70 mS that is 26 % of the biquad's damping at tt and 28 % at
+  ss_hot (R4 0.63 mS there): the node-1 loss angle at 200 MHz reads 13.5 degrees at tt and
+  14.8 at ss_hot. With a differential conductance of -0.16 mS a side added at each biquad's node 1
+  (about the common-gate device's share), the chain's fc reads 223.9 MHz at tt (2.0 dB of
+  peaking, the Q no longer refit) and 167.9 MHz at ss_hot: the ratio of the corners goes
+  from 0.45 to 0.75.
+- Gm3's lag. From B1's output to node 2 the fold diode's node lags 17.4 degrees at
+  200 MHz at tt and 20.2 at ss_hot, node 2 against the diode node another 9.5 and 11.9
+  (the cascode's source node), and B2 3.4 and 4.2 (B2's gain 0.72 and 0.69); with X3 and
+  node 2's loss the path from node 1 to the output lags an ideal integrator by 35.5 degrees
+  at tt and 43.2 at ss_hot. The refit at tt designed that lag into C1 and C2 (the
+  fitted excess phase of 44 to 69 degrees above), so its spread over the corners moves
+  each Q (review R30, pending node2_phase_spread).
+
+The fix that follows is to take Gm1's common-gate device off node 1 (an NMOS cascode, with
+the 50 mV margin at ss_cold's node 1 of 0.55 V and its low peak still to be shown by the
+level table) and to shrink the fold's lag (the 120/0.26 diode pair and the 200/0.35
+cascode set it), then refit the sections at tt and trim again at every corner. Neither is
+built; the revision-3 cells are as in the trim table above.
 
 Drawn sec4 of revision 3
 ~~~~~~~~~~~~~~~~~~~~~~~~
