@@ -7,29 +7,29 @@ Node levels (V)
 ================================== ============ ============ ============ ============ ============
 Node                               ss_cold      ss_hot       tt           ff_cold      ff_hot_low  
 ================================== ============ ============ ============ ============ ============
-S1 node                                   0.748        0.696        0.673        0.638        0.587
+S1 node                                   0.752        0.688        0.671        0.638        0.569
 S1 midpoint reference vrl                 0.732        0.688        0.663        0.630        0.568
-S1 X                                      0.163        0.208        0.206        0.199        0.231
-S1 output                                 0.298        0.302        0.297        0.281        0.283
-S2 X1                                     0.156        0.196        0.198        0.195        0.220
-S2 node 1                                 0.601        0.683        0.682        0.667        0.723
-S2 B1 output                              0.163        0.265        0.278        0.280        0.353
+S1 X                                      0.164        0.207        0.206        0.199        0.229
+S1 output                                 0.301        0.296        0.296        0.282        0.269
+S2 X1                                     0.156        0.195        0.198        0.195        0.219
+S2 node 1                                 0.602        0.682        0.682        0.667        0.721
+S2 B1 output                              0.163        0.264        0.278        0.280        0.351
 S2 X3                                     0.162        0.208        0.213        0.211        0.237
-S2 node 2                                 0.737        0.657        0.645        0.614        0.515
-S2 output                                 0.301        0.293        0.293        0.278        0.257
-S3 X1                                     0.156        0.195        0.198        0.195        0.218
-S3 node 1                                 0.602        0.681        0.682        0.667        0.718
-S3 B1 output                              0.163        0.263        0.278        0.280        0.349
+S2 node 2                                 0.734        0.665        0.646        0.613        0.535
+S2 output                                 0.298        0.299        0.294        0.278        0.270
+S3 X1                                     0.156        0.195        0.198        0.195        0.219
+S3 node 1                                 0.602        0.682        0.682        0.667        0.720
+S3 B1 output                              0.163        0.264        0.278        0.280        0.351
 S3 X3                                     0.162        0.208        0.213        0.211        0.237
-S3 node 2                                 0.731        0.670        0.648        0.614        0.556
-S3 output                                 0.294        0.300        0.294        0.277        0.282
-S4 X1                                     0.161        0.197        0.199        0.196        0.220
-S4 node 1                                 0.602        0.665        0.663        0.647        0.687
-S4 B1 output                              0.163        0.250        0.262        0.263        0.323
+S3 node 2                                 0.734        0.662        0.647        0.614        0.537
+S3 output                                 0.297        0.294        0.293        0.277        0.269
+S4 X1                                     0.161        0.197        0.199        0.196        0.219
+S4 node 1                                 0.602        0.664        0.662        0.647        0.685
+S4 B1 output                              0.163        0.249        0.261        0.263        0.322
 S4 X3                                     0.162        0.208        0.213        0.211        0.237
-S4 node 2                                 0.731        0.661        0.648        0.616        0.530
-S4 output                                 0.301        0.294        0.294        0.279        0.258
-output pins                               0.596        0.600        0.592        0.560        0.553
+S4 node 2                                 0.728        0.669        0.650        0.616        0.550
+S4 output                                 0.299        0.299        0.295        0.279        0.271
+output pins                               0.598        0.595        0.591        0.560        0.541
 section output reference vref             0.299        0.297        0.295        0.279        0.269
 ================================== ============ ============ ============ ============ ============
 
@@ -39,17 +39,17 @@ Branch currents (uA)
 ================================== ============ ============ ============ ============ ============
 Branch                             ss_cold      ss_hot       tt           ff_cold      ff_hot_low  
 ================================== ============ ============ ============ ============ ============
-S1 common gate                            114.0        190.1        211.9        230.6        274.4
-S2 common gate of Gm1                     127.2        263.9        279.4        281.7        420.0
-S2 common gate of Gm3                     122.6        188.9        188.9        177.8        251.6
-S4 common gate of Gm1                     107.0        246.4        261.7        266.2        404.3
-S4 common gate of Gm3                     122.3        189.2        189.1        177.9        252.5
-S2 B1                                     141.4        195.1        227.9        251.3        288.9
-S2 B2                                     509.6        452.0        513.1        530.5        424.3
-S1 follower                               645.6        640.0        714.7        753.8        719.4
-S2 node-1 load                            117.2        210.8        218.5        222.8        348.3
-S1 cmfb X sink                            147.7         68.8         95.1        157.4         54.6
-supply current (mA)                       12.48        15.24        16.74        17.52        19.62
+S1 common gate                            112.2        194.0        212.6        230.4        285.0
+S2 common gate of Gm1                     125.7        267.3        280.0        281.5        429.5
+S2 common gate of Gm3                     122.4        189.4        189.0        177.7        252.8
+S4 common gate of Gm1                     105.4        250.2        262.6        265.9        415.9
+S4 common gate of Gm3                     122.1        189.6        189.2        177.8        253.7
+S2 B1                                     141.6        194.5        227.8        251.4        287.4
+S2 B2                                     504.9        461.9        515.3        529.8        452.0
+S1 follower                               649.0        633.0        713.3        754.2        700.2
+S2 node-1 load                            117.2        210.9        218.5        222.8        348.6
+S1 cmfb X sink                            147.9         68.4         95.1        157.4         54.2
+supply current (mA)                       12.48        15.24        16.74        17.52        19.61
 ================================== ============ ============ ============ ============ ============
 
 Smallest Vds - Vdsat of the conducting section devices at rest (V)
@@ -58,5 +58,5 @@ Smallest Vds - Vdsat of the conducting section devices at rest (V)
 ================================== ============ ============ ============ ============ ============
                                    ss_cold      ss_hot       tt           ff_cold      ff_hot_low  
 ================================== ============ ============ ============ ============ ============
-margin                                    0.014       -0.011        0.047        0.049       -0.006
+margin                                    0.015       -0.011        0.047        0.049       -0.003
 ================================== ============ ============ ============ ============ ============

@@ -209,7 +209,7 @@ def current_key(device):
 def levels(revision=None):
     """dcchart at the level corners, written as an RST table; revision 3 at its seven corners,
     where a corner whose operating point is not found is written as failed."""
-    corners = REVISION3_CORNERS if revision else corners
+    corners = REVISION3_CORNERS if revision else LEVEL_CORNERS
     level_rows = LEVEL_ROWS_REVISION3 if revision else LEVEL_ROWS
     current_rows = CURRENT_ROWS_REVISION3 if revision else CURRENT_ROWS
     columns = {}
