@@ -971,11 +971,34 @@ stated here, run in a scratch folder and not kept in the project:
   fitted excess phase of 44 to 69 degrees above), so its spread over the corners moves
   each Q (review R30, pending node2_phase_spread).
 
-The fix that follows is to take Gm1's common-gate device off node 1 (an NMOS cascode, with
-the 50 mV margin at ss_cold's node 1 of 0.55 V and its low peak still to be shown by the
-level table) and to shrink the fold's lag (the 120/0.26 diode pair and the 200/0.35
-cascode set it), then refit the sections at tt and trim again at every corner. Neither is
-built; the revision-3 cells are as in the trim table above.
+A cascode on Gm1's common gate was then tried in a scratch copy of the project (not kept):
+gm1pf with an NMOS cascode of 56/0.13 um between the common gate and node 1, the replica
+cascoded by 7/0.13 um so that both drains sit at the same level, the replica's NMOS diode
+and its copy at 1/1 um for the replica cascode's room, and the cascode gate from a copy of
+the gate node (1.2/0.13 um diode at 2.2 core currents from 17.6/1 um) plus those currents
+through 11.5 um of rppd, about 0.2 V over the gate node. In the whole filter at tt (dcchart
+bench) the common gate kept 56 mV over Vdsat and the cascode 81 mV at rest (26 and 133 mV
+at ss_cold with 10 um of rppd), with 0.37 mA more supply current (18.92 mA at tt). Node 1's own loss angle at
+200 MHz fell from 13.5 to 10.2 degrees at tt and from 14.8 to 11.9 at ss_hot, and the
+chain's fc at codes 000/000 rose to 167.9 MHz at tt and 84.1 MHz at ss_hot, but the fitted
+Q of each biquad still falls from tt to ss_hot by as much as before (S2 0.592 to 0.524,
+S4 0.993 to 0.807, against 0.536 to 0.469 and 0.957 to 0.766), so the cascode lifts Q at
+every corner and leaves its spread. The spread is in the loop's forward integrator: below
+the parasitic poles (at 20 MHz, from the same injection runs) each biquad is
+w0^2 = w_u p1 and Q^2 = w_u/p1, with w_u = a1 a2 Gm3/C2 and p1 = (1 + R4 g_n1)/(R4 C1).
+From tt to ss_hot p1 falls 11 % (R4 and C1 at their wcs corners) and w_u 22 %, so Q falls
+6 % and f0 17 % there; in w_u, R3 is 11 % longer at ss_hot (1460 against 1617 ohm in the
+gain bench at codes 000/000) and C2's bank sits at its wcs corner, and the followers' gains
+a1 a2 fall 7.6 % together (0.686 and 0.685 at tt, 0.659 and 0.659 at ss_hot, same bench). B1 and B2 are NMOS followers with their bulk on vss, so
+their gain stops near 1/(1 + gmb/gm) and moves with gm and the body effect. The lag above
+adds the rest of the fitted Q's fall. The supply alone moves it too: at tt devices and
+passives with vdd at 1.08 V the chain's fc at 000/000 reads 125.9 MHz against 167.9 MHz
+(with the cascode), the constant-gm core's current falls 2.9 % and B1's 8.5 %, and w_u
+7 %. What follows is a follower whose gain does not move with the MOS corner and the supply
+(a PMOS follower with its bulk on its source, as the plan has for the output stage, needs
+the level plan redrawn with its upward shift), or a loop whose w_u does not carry a1 a2;
+then the sections refit at tt and the trim at every corner. None of this is built; the
+revision-3 cells are as in the trim table above.
 
 Drawn sec4 of revision 3
 ~~~~~~~~~~~~~~~~~~~~~~~~
