@@ -990,8 +990,14 @@ From tt to ss_hot p1 falls 11 % (R4 and C1 at their wcs corners) and w_u 22 %, s
 6 % and f0 17 % there; in w_u, R3 is 11 % longer at ss_hot (1460 against 1617 ohm in the
 gain bench at codes 000/000) and C2's bank sits at its wcs corner, and the followers' gains
 a1 a2 fall 7.6 % together (0.686 and 0.685 at tt, 0.659 and 0.659 at ss_hot, same bench). B1 and B2 are NMOS followers with their bulk on vss, so
-their gain stops near 1/(1 + gmb/gm) and moves with gm and the body effect. The lag above
-adds the rest of the fitted Q's fall. The supply alone moves it too: at tt devices and
+their gain stops near 1/(1 + gmb/gm) and moves with gm and the body effect. With both
+followers replaced, in another scratch copy, by behavioural sources of fixed gain (0.686 and
+0.685, offsets for tt's levels; a test stand-in, not a circuit), the fitted Q from tt to
+ss_hot at codes 000/000 moves +4 % (S2, 0.529 to 0.551), 0 % (S3, 0.759 to 0.758) and -7 %
+(S4, 1.696 to 1.583), against -12 %, -14 % and -20 % with the followers: the followers make
+most of the spread that the trim cannot take up. f0 then falls 23 % (S2, 288.5 to
+223.4 MHz), which is the trim's part, and the chain's fc at 000/000 reads 223.9 MHz at tt
+and 167.9 MHz at ss_hot. The supply alone moves it too: at tt devices and
 passives with vdd at 1.08 V the chain's fc at 000/000 reads 125.9 MHz against 167.9 MHz
 (with the cascode), the constant-gm core's current falls 2.9 % and B1's 8.5 %, and w_u
 7 %. What follows is a follower whose gain does not move with the MOS corner and the supply
