@@ -998,9 +998,10 @@ ss_hot at codes 000/000 moves +4 % (S2, 0.529 to 0.551), 0 % (S3, 0.759 to 0.758
 most of the spread that the trim cannot take up. f0 then falls 23 % (S2, 288.5 to
 223.4 MHz), which is the trim's part, and the chain's fc at 000/000 reads 223.9 MHz at tt
 and 167.9 MHz at ss_hot. B1's flat 200 uA sink moved onto the constant-gm line (240/1 um on vbx,
-same scratch copy, real followers) does not help: -14 %, -15 % and -22 %, so the share that
-the stand-ins remove is the body effect and B2's part (its gain and the share of its gate
-capacitance that node 2 sees, (1 - a2) Cgs), not B1's bias. The supply alone moves it too: at tt devices and
+same scratch copy, real followers) does not help: -14 %, -15 % and -22 %. What the
+stand-ins remove therefore lies outside B1's bias: the body effect of both followers, or B2
+(its gain and the share of its gate capacitance that node 2 sees, (1 - a2) Cgs); the two
+were not separated. The supply alone moves it too: at tt devices and
 passives with vdd at 1.08 V the chain's fc at 000/000 reads 125.9 MHz against 167.9 MHz
 (with the cascode), the constant-gm core's current falls 2.9 % and B1's 8.5 %, and w_u
 7 %. What follows is a follower whose gain does not move with the MOS corner and the supply
