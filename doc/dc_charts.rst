@@ -18,6 +18,12 @@ Three bias devices read in triode at every corner on purpose. xn6 is the start-u
 pull-down of the constant-gm cell, which only has to sink the start-up pull-up's few
 microamps. xn9 and xn11 are the replicas of B2's sink under vref and vrl, which are
 held below their saturated current so that their Vds follows the sink's Vdsat.
+The other devices under Vdsat at rest in these charts are not on purpose: the bias cell's
+xn5 (38 mV under at tt, 50 mV at ss_cold, 3 mV at ss_hot) and xn7 (64 mV at ss_hot); at
+ss_hot S1's gate-node sources xs1.xgp.xp5 and xs1.xgn.xp5 (10 to 11 mV); and the servo's
+mirror (xsv.xn1 25 mV and xsv.xn2 47 mV at ss_hot, xn2 9 mV at tt) with the replica under
+its cascode (xn11 43 mV, xn12 36 mV, xp6 1 mV at ss_hot), the weak-inversion mirror of the
+design notes (the servo's systematic offset). ff_cold has none besides the three.
 
 Every bank switch is an NMOS at the low end of its resistor (the section output, X1 or
 X3, near 0.2 to 0.3 V), except S1's RL switches, which are PMOS at the vrl end (0.57 to
