@@ -1000,8 +1000,26 @@ most of the spread that the trim cannot take up. f0 then falls 23 % (S2, 288.5 t
 and 167.9 MHz at ss_hot. B1's flat 200 uA sink moved onto the constant-gm line (240/1 um on vbx,
 same scratch copy, real followers) does not help: -14 %, -15 % and -22 %. What the
 stand-ins remove therefore lies outside B1's bias: the body effect of both followers, or B2
-(its gain and the share of its gate capacitance that node 2 sees, (1 - a2) Cgs); the two
-were not separated. The supply alone moves it too: at tt devices and
+(its gain and the share of its gate capacitance that node 2 sees, (1 - a2) Cgs). The same
+scratch copy then separated them (fitted Q from tt to ss_hot, codes 000/000, the sections
+bench in the whole filter):
+
+=============================================================== ======== ======== ========
+Followers                                                       S2       S3       S4
+=============================================================== ======== ======== ========
+B1 and B2 as built                                              -12 %    -14 %    -20 %
+both as fixed-gain stand-ins                                    +4 %     0 %      -7 %
+B1 alone as the stand-in                                        -2 %     -5 %     -9 %
+B2 alone as the stand-in                                        -5 %     -8 %     -15 %
+both with their bulk on their source (kit model only)           -11 %    -13 %    -19 %
+B1 on the constant-gm line (240/1 um sink on vbx)               -14 %    -15 %    -22 %
+B1 twice as wide at twice the current (80/0.5 um, 400 uA)       -11 %    -12 %    -18 %
+=============================================================== ======== ======== ========
+
+So B1 makes most of the spread, but neither its body effect nor its bias nor its gm does:
+what the stand-in removes and the transistor keeps is its frequency behaviour (its gate
+capacitance on node 1, bootstrapped by a1, and its source node driving R3 into X3), not
+yet measured term by term. The supply alone moves it too: at tt devices and
 passives with vdd at 1.08 V the chain's fc at 000/000 reads 125.9 MHz against 167.9 MHz
 (with the cascode), the constant-gm core's current falls 2.9 % and B1's 8.5 %, and w_u
 7 %. What follows is a follower whose gain does not move with the MOS corner and the supply
