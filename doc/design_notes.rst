@@ -1014,12 +1014,15 @@ B2 alone as the stand-in                                        -5 %     -8 %   
 both with their bulk on their source (kit model only)           -11 %    -13 %    -19 %
 B1 on the constant-gm line (240/1 um sink on vbx)               -14 %    -15 %    -22 %
 B1 twice as wide at twice the current (80/0.5 um, 400 uA)       -11 %    -12 %    -18 %
+B1's stand-in with 120 fF gate-source and 12 fF gate-drain      -5 %     -6 %     -9 %
 =============================================================== ======== ======== ========
 
-So B1 makes most of the spread, but neither its body effect nor its bias nor its gm does:
-what the stand-in removes and the transistor keeps is its frequency behaviour (its gate
-capacitance on node 1, bootstrapped by a1, and its source node driving R3 into X3), not
-yet measured term by term. The supply alone moves it too: at tt devices and
+So B1 makes most of the spread, but neither its body effect nor its bias, its gm or its gate
+capacitance does alone. The stand-in also fixes B1's level shift at tt's, so node 1 rests
+elsewhere at ss_hot than with the transistor, and node 1's own loss depends on where it
+rests (the common gate's drain); that term was not measured. B1 at 20/0.25 um (same W/L,
+a quarter of the gate) moved the operating point at ss_hot (fitted Q 0.29 to 0.46) and is
+not in the table. The supply alone moves it too: at tt devices and
 passives with vdd at 1.08 V the chain's fc at 000/000 reads 125.9 MHz against 167.9 MHz
 (with the cascode), the constant-gm core's current falls 2.9 % and B1's 8.5 %, and w_u
 7 %. What follows is a follower whose gain does not move with the MOS corner and the supply
