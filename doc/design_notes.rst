@@ -1015,12 +1015,16 @@ both with their bulk on their source (kit model only)           -11 %    -13 %  
 B1 on the constant-gm line (240/1 um sink on vbx)               -14 %    -15 %    -22 %
 B1 twice as wide at twice the current (80/0.5 um, 400 uA)       -11 %    -12 %    -18 %
 B1's stand-in with 120 fF gate-source and 12 fF gate-drain      -5 %     -6 %     -9 %
+B1's stand-in offset at ss_hot for ss_hot's node-1 level          -5 %     -8 %     -13 %
 =============================================================== ======== ======== ========
 
 So B1 makes most of the spread, but neither its body effect nor its bias, its gm or its gate
 capacitance does alone. The stand-in also fixes B1's level shift at tt's, so node 1 rests
 elsewhere at ss_hot than with the transistor, and node 1's own loss depends on where it
-rests (the common gate's drain); that term was not measured. B1 at 20/0.25 um (same W/L,
+rests (the common gate's drain): with the stand-in's offset at ss_hot set for the level
+the transistor gives there (node 1 0.640 V, B1's output 0.235 V), 3 to 4 points of the
+spread come back. B1's gain falls 4 % (0.686 to 0.659), about 2 points of Q. The few
+points left were not taken apart. B1 at 20/0.25 um (same W/L,
 a quarter of the gate) moved the operating point at ss_hot (fitted Q 0.29 to 0.46) and is
 not in the table. The supply alone moves it too: at tt devices and
 passives with vdd at 1.08 V the chain's fc at 000/000 reads 125.9 MHz against 167.9 MHz
