@@ -316,8 +316,11 @@ named bench on the schematic; at tt unless a corner is named.
      - serious
      - No lead is used; the cascode's phase at tt goes into C1 and C2 by the section fit.
      - Block bench node2 prints the fold's phase at 205 MHz at every corner: -24.9 to
-       -33.5 degrees against the plan's +/- 1.5, open as node2_phase_spread; gd_ripple of
-       revision 3 is not measured yet.
+       -33.5 degrees against the plan's +/- 1.5, open as node2_phase_spread; in the whole
+       revision-3 filter (sections bench, codes 000/000, injected currents) Gm3's path lags
+       an integrator by 35.5 degrees at 200 MHz at tt and 43.2 at ss_hot, and the biquads'
+       fitted Q falls 12 to 20 % from tt to ss_hot (design notes, the droop at ss_hot);
+       gd_ripple of revision 3 is in the design notes' trim table (2.42 to 5.71 %).
    * - R31
      - S4's node 2 holds about 305 fF of parasitics against C2 = 345 fF, and a cascode
        adds up to 107 fF, so S4 lands below its f0 with Q low, beyond ctune.
