@@ -788,6 +788,37 @@ to 150 kohm (lv NMOS gm/gds near 20 at these currents). Node 2 rests one B2 Vgs 
    ff_hot_low and ss_cold_bcs and under 200 kohm at a peak at ss_hot and ss_cold_bcs, and B2's
    sink at -7 mV at ff_hot_low.
 
+The fold's lag and its spread were then worked on alone (``make node2 REV=3`` at the seven
+corners, and copies of that deck with a frequency sweep and a current step, in a scratch
+copy; node 2's resistance and the fold and sink margins as in attempt 2 unless said).
+Fold phase at 205 MHz from tt's -28.9 degrees and its spread over the seven corners:
+
+======================================================================= ========= ========
+Change                                                                  tt        spread
+======================================================================= ========= ========
+as built (attempt 2)                                                    -28.9     8.6
+cascode 160/0.26 um                                                     -25.5     7.8
+mirror 80/0.26 um                                                       -25.2     7.5
+mirror 60/0.13 um (ratio 0.61 to 0.87, node 2 128 kohm at rest)         -15.7     4.6
+input branch cascoded (220/0.35 um on vbc), equal mirror halves         -27.1     8.2
+the same with 29/32 fingers for the 0.906 ratio                         -25.6     7.8
+the same with a 10 x 10 um cmim from the input cascode's source to vdd  -21.4     6.2
+the same with 14, 16 or 18 um cmim                                      -17 to -12 4.8 to 4.3
+triode PMOS in the diode's gate (four corners)                          -24.6     up to 23
+======================================================================= ========= ========
+
+The input cascode's source pole puts a zero into the diode that tracks the MOS corner, and
+the cmim on that node adds lead; with 10 um the fold's gain rises 7 to 19 % near 450 to
+560 MHz and a current step overshoots 18 % at ss_hot and ff_cold_wcs (the larger cmims ring
+with Q near 2), the new cascode keeps -6.9 mV over Vdsat at ff_hot_low, and the mirror
+ratio holds at 0.904 to 0.909 (0.834 to 0.942 as built). The triode PMOS tracks vdd, not the
+MOS corner. In the whole filter (sections bench, codes 000/000) the 10 um version moves the
+biquads' fitted Q from tt to ss_hot by -19 %, -18 % and -23 % (S2 to S4) against -12 %,
+-14 % and -20 % as built, although the chain's fc there rises from 0.45 to 0.56 of tt's.
+None of these was kept; node 2's resistance falls with xp3's own length (the bench's
+r3 + r6 + gm6 r3 r6), so the 0.26 and 0.35 um lengths as built are near the balance of lag
+against resistance.
+
 S1 without a follower
 ~~~~~~~~~~~~~~~~~~~~~
 
