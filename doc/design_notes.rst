@@ -793,19 +793,19 @@ corners, and copies of that deck with a frequency sweep and a current step, in a
 copy; node 2's resistance and the fold and sink margins as in attempt 2 unless said).
 Fold phase at 205 MHz from tt's -28.9 degrees and its spread over the seven corners:
 
-======================================================================= ========= ========
-Change                                                                  tt        spread
-======================================================================= ========= ========
-as built (attempt 2)                                                    -28.9     8.6
-cascode 160/0.26 um                                                     -25.5     7.8
-mirror 80/0.26 um                                                       -25.2     7.5
-mirror 60/0.13 um (ratio 0.61 to 0.87, node 2 128 kohm at rest)         -15.7     4.6
-input branch cascoded (220/0.35 um on vbc), equal mirror halves         -27.1     8.2
-the same with 29/32 fingers for the 0.906 ratio                         -25.6     7.8
-the same with a 10 x 10 um cmim from the input cascode's source to vdd  -21.4     6.2
-the same with 14, 16 or 18 um cmim                                      -17 to -12 4.8 to 4.3
-triode PMOS in the diode's gate (four corners)                          -24.6     up to 23
-======================================================================= ========= ========
+====================================================================== ============== ===========
+Change                                                                 tt             spread
+====================================================================== ============== ===========
+as built (attempt 2)                                                   -28.9          8.6
+cascode 160/0.26 um                                                    -25.5          7.8
+mirror 80/0.26 um                                                      -25.2          7.5
+mirror 60/0.13 um (ratio 0.61 to 0.87, node 2 128 kohm at rest)        -15.7          4.6
+input branch cascoded (220/0.35 um on vbc), equal mirror halves        -27.1          8.2
+the same with 29/32 fingers for the 0.906 ratio                        -25.6          7.8
+the same with a 10 x 10 um cmim from the input cascode's source to vdd -21.4          6.2
+the same with a 14, 16 or 18 um cmim                                   -17.3 to -12.0 4.3 to 4.8
+triode PMOS in the diode's gate, 8 to 24 um (four corners)             -24.6 at 24 um 9.1 to 23.2
+====================================================================== ============== ===========
 
 The input cascode's source pole puts a zero into the diode that tracks the MOS corner, and
 the cmim on that node adds lead; with 10 um the fold's gain rises 7 to 19 % near 450 to
