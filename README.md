@@ -79,7 +79,7 @@ model). Its long records (HD3 against amplitude and frequency, two-tone IIP3) ar
 `doc/model_records.rst` (`make records`, outside CI). HD2 under mismatch is far from its
 stretch limit: the servo's and the sections' offsets meet the sections' cubic terms. The
 level plan and its table at five corners are in `doc/levels.rst`; the crossings in
-`doc/crossings.rst` (run at 89759f5, before the capacitor banks' fixed part was lowered);
+`doc/crossings.rst` (`make crossings` at 44d9510, 10 min 24 s);
 the design failures met on the way, with the attempts on the unmet rows, in
 `doc/design_notes.rst`.
 
