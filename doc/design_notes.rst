@@ -978,6 +978,12 @@ ss, wcs, 85 C (ss_hot)                              63.1 MHz
 =================================================== ===========
 
 so the MOS devices and their temperature move it, not R and C, which move it the other way.
+Revision 2 on the same deck and codes reads 149.6 MHz at tt and 105.9 MHz at ss_hot (0.71 of
+tt's against 0.45), with its biquads' fitted Q falling 11 to 13 % and S1's f0 11 % (revision
+3: 12 to 20 % and 18 %); ctune moves revision 3's S1 from 168.5 MHz at 011 to 297.6 MHz at
+000 at tt (x1.77, a node almost all bank) against x1.34 to x1.25 for its biquads, whose node
+2 carries about 350 fF of device capacitance outside the bank.
+
 Two terms do it, read by injecting a differential AC current into S2's node 1 and then into
 its node 2 with the input at rest (the node-1 admittance from the ratio of S2's output to
 node 1 through R4, and the Gm3 path from node 1 to the output). These decks are copies of
