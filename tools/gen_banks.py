@@ -35,8 +35,10 @@ RESISTORS = {
 }
 # revision 3, in cells/rev3: S1 at -6.02 dB drives S2's R1 with no follower, its RL switches
 # are NMOS at the node's lower level, and every section is refit
-REVISION3_CAPACITORS = dict(CAPACITORS, capbank_s1c=1240.7, capbank_s2c1=159.0, capbank_s2c2=127.1,
-                            capbank_s3c1=218.2, capbank_s3c2=68.7, capbank_s4c1=386.6, capbank_s4c2=20.0)
+# (refit again at tt, codes 011/100, with node 1's loads at 1 um: S4's C2 stays at its 20 fF
+# floor, so C1 alone puts S4 at 205 MHz and its Q at 1.03)
+REVISION3_CAPACITORS = dict(CAPACITORS, capbank_s1c=1242.6, capbank_s2c1=72.6, capbank_s2c2=145.6,
+                            capbank_s3c1=129.9, capbank_s3c2=84.1, capbank_s4c1=308.0, capbank_s4c2=20.0)
 # the sections refit at tt in the whole revision-3 filter: R4 for unity gain, S3 and S4 at a
 # lower impedance so that C2 keeps a bank beside node 2's own capacitance
 REVISION3_RESISTORS = {

@@ -18,12 +18,13 @@ xc2n n2n ct0 ct1 ct2 vss capbank_s4c2
 * more load current lowers the output, so the sensed level goes to the pair's diode side
 xcm cmp cmn vref e ctl ibias vdd vss cmfb
 * node-1 loads: a constant-gm part for the common-gate current and six times the
-* cmfb output diode for R4's DC current, both small for node 1's capacitance;
-* the split keeps the cmfb loop gain low enough for its margin
+* cmfb output diode's W/L for R4's DC current; the split keeps the cmfb loop gain low
+* enough for its margin; 1 um long, twice revision 2's, since node 1's own loss moved
+* each biquad's Q with temperature and supply (at 0.5 um ss_hot trimmed to -39 % fc)
 xm3 dl vbn vss vss sg13_lv_nmos w=8u l=1u ng=2
-xp3 dl dl vdd vdd sg13_lv_pmos w=14u l=0.5u ng=2
-xfp n1p dl vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8
-xfn n1n dl vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8
-xlp n1p ctl vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6
-xln n1n ctl vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6
+xp3 dl dl vdd vdd sg13_lv_pmos w=28u l=1u ng=4
+xfp n1p dl vdd vdd sg13_lv_pmos w=160u l=1u ng=16
+xfn n1n dl vdd vdd sg13_lv_pmos w=160u l=1u ng=16
+xlp n1p ctl vdd vdd sg13_lv_pmos w=96u l=1u ng=12
+xln n1n ctl vdd vdd sg13_lv_pmos w=96u l=1u ng=12
 .ends sec4
