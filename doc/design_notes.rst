@@ -1092,6 +1092,14 @@ The drawing is 253 x 555 um (140,716 um2, against 93,997 um2), set by the X-sink
 (55, 55 and 108 to 123 fF for revision 2). The sec4 row and the planted layout fault were
 not run on it, and ``signoff/sec4.toml`` still names revision 2's ports.
 
+That drawing still had B2's 335 um sink of the first output stage; the LVS run after node
+1's loads went to 1 um (below) found it against the 550 um of the 1.1 mA sink. Both are
+drawn now (B2's sink 550/0.5 um in 55 fingers, node 1's loads 96/1 and 160/1 um, their
+mirror diode 28/1 um); in a scratch tree with ``cells/rev3`` over ``cells/``, the drawing
+as ``build/gds/sec4.gds`` and the configuration's port list with vbs added,
+``signoff run signoff/sec4.toml --only drc`` passed and ``--only lvs`` passed (2 of 2
+items), 139,750 um2. Its wiring was not extracted again.
+
 HD3 of revision 3
 ~~~~~~~~~~~~~~~~~
 

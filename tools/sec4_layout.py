@@ -457,8 +457,9 @@ PORTS = ['inp', 'inn', 'outp', 'outn', 'cmp', 'cmn', 'ct0', 'ct1', 'ct2', 'rt0',
          'rtb2', 'ibias', 'vbn', 'vbp', 'vbx', 'vbl', 'vref', 'vrl', 'vdd', 'vss']
 
 # revision 3 in the same floorplan. Gm3's fold is cascoded (xp6, its wide-swing gate xp7 with xm9 and C7) and its
-# node-2 sink cascode regulated (xm8 driven by xm10, xp8 and C10); C7 and C10 sit with C2, outside its units, so
-# that no spine passes a node's capacitor row; xm9 mirrors the X sinks' line in their row. Gm1's replica folds
+# node-2 sink cascode regulated (xm8 driven by xm10, xp8 and C10), and node 1's loads are 1 um long; C7 and C10
+# sit with C2, outside its units, so that no spine passes a node's capacitor row; xm9 mirrors the X sinks' line in
+# their row. Gm1's replica folds
 # through xd and xe, its X sink is one device on vbs; R4 gets its unswitched segment R4c from node 1 to R4m, where
 # the main bar and the branches hang, nearest the centre line (R4's main bar around it, A B [C D D C] B A).
 if REV == 3:
@@ -471,7 +472,7 @@ if REV == 3:
         # node 2's NMOS: C2's switches, B2's sink, the regulating xm10, Gm3's gate diode and common gate, then
         # the cascode into node 2 and B2 with its gate on node 2 nearest the centre line
         ('n', [d for i, w in enumerate(SW2) for d in pair('n', w, 0.13, 1, f'q2{i}{{h}}', f'ct{i}', 'vss')]
-         + pair('n', 335, 0.5, 34, 'out{h}', 'vbl', 'vss') + pair('n', 11, 1.5, 1, 'vbcn{h}', 's7{h}', 'vss')
+         + pair('n', 550, 0.5, 55, 'out{h}', 'vbl', 'vss') + pair('n', 11, 1.5, 1, 'vbcn{h}', 's7{h}', 'vss')
          + pair('n', 1.2, 0.13, 1, 'g3{h}', 'g3{h}', 'vss') + pair('n', 28, 0.13, 7, 'd1{h}', 'g3{h}', 'x3{h}')
          + pair('n', 80, 0.26, 16, 'n2{h}', 'vbcn{h}', 's7{h}') + pair('n', 90, 0.35, 9, 'vdd', 'n2{h}', 'out{h}'),
          []),
@@ -495,10 +496,10 @@ if REV == 3:
          R4M[:2] + base(*r4c('rbank_s4'), 'n1{h}', 'r4m{h}') + R4M[2:]),
         # node 1's PMOS: the load mirror and cmfb output diodes at the row's ends, Gm1's replica and gate-node
         # sources, then the node-1 loads nearest the centre line
-        ('p', [(None, ('p', 7, 0.5, 1, 'dl', 'dl', 'vdd')), (None, ('p', 4, 0.5, 1, 'ctl', 'ctl', 'vdd'))]
+        ('p', [(None, ('p', 14, 1, 2, 'dl', 'dl', 'vdd')), (None, ('p', 4, 0.5, 1, 'ctl', 'ctl', 'vdd'))]
          + pair('p', 12, 1, 2, 'd2{h}', 'vbp', 'vdd') + pair('p', 12, 1, 2, 'g1{h}', 'vbp', 'vdd')
          + pair('p', 12, 1, 2, 'g1{h}', 'vbp', 'vdd')
-         + pair('p', 48, 0.5, 6, 'n1{h}', 'ctl', 'vdd') + pair('p', 80, 0.5, 8, 'n1{h}', 'dl', 'vdd'), []),
+         + pair('p', 96, 1, 12, 'n1{h}', 'ctl', 'vdd') + pair('p', 160, 1, 16, 'n1{h}', 'dl', 'vdd'), []),
         # node 1's NMOS: C1's switches, the replica's fold pair xd and xe, Gm1's gate diode and replica, then B1
         # with its gate on node 1 and the common gate into node 1 nearest the centre line
         ('n', [d for i, w in enumerate(SW1) for d in pair('n', w, 0.13, 1, f'q1{i}{{h}}', f'ct{i}', 'vss')]
