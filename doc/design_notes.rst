@@ -1072,6 +1072,39 @@ the level plan redrawn with its upward shift), or a loop whose w_u does not carr
 then the sections refit at tt and the trim at every corner. None of this is built; the
 revision-3 cells are as in the trim table above.
 
+Node 1's loads at 1 um
+~~~~~~~~~~~~~~~~~~~~~~
+
+The trials above point at node 1 and at B1. Node 1's PMOS loads (the constant-gm part
+80/0.5 um and the cmfb part 48/0.5 um a side, with their 14/0.5 um mirror diode) were made
+twice as long and twice as wide (160/1, 96/1 and 28/1 um), the same W/L and currents. Before
+any refit (the sections bench, codes 000/000) the biquads' fitted Q moves -10 %, -11 % and
+-17 % from tt to ss_hot (-12 %, -14 % and -20 % before) and the chain's fc at ss_hot rises to
+0.63 of tt's (0.45 before). With the cascode of the Gm1 note on top the Q spread was -9 %,
+-10 % and -16 % but the sections' gain fell 0.3 dB each at ss_hot and the common gate kept
+11 mV over Vdsat there, so the cascode stays out. The larger loads add device capacitance
+to node 1, so the banks were refit at tt, codes 011/100 (``tools/gen_banks.py --revision 3``,
+four rounds of the sections bench: C1 of S2 159.0 to 72.6 fF, S3 218.2 to 129.9 fF, S4
+386.6 to 308.0 fF; C2 of S2 127.1 to 145.6 fF, S3 68.7 to 84.1 fF, S4 at its 20 fF floor;
+S1's C 1242.6 fF): S2 171.5 MHz Q 0.532, S3 182.2 MHz Q 0.660, S4 205.0 MHz Q 1.028 (0.941
+before, since node 1's extra capacitance lets S4's C1 carry more of its Q), S1 168.4 MHz.
+The trim bench on these netlists (``make rev3sim BENCH=trim CORNER=NAME``, schematic sec4):
+
+=========== ============ ============ ============= ==========
+Corner      codes        fc error     gd ripple     gain
+=========== ============ ============ ============= ==========
+tt          010/100      -1.03 %      2.99 %        +0.32 dB
+ss_cold     000/010      +0.61 %      3.90 %        +0.13 dB
+ss_hot      000/000      -16.5 %      2.68 %        -0.93 dB
+ff_cold     111/100      -1.82 %      1.76 %        +1.28 dB
+=========== ============ ============ ============= ==========
+
+fc now trims at three corners and gd_ripple holds at all four; ss_hot still ends at both
+banks' ends, 16.5 % low. The untrimmed fc reads -11.7 % at tt, -38.6 % at ss_cold, -51.6 %
+at ss_hot and +39.1 % at ff_cold: the filter's own spread over the corners is wider than the
+banks reach, and tt sits off the middle of their range. The passband gain is unchanged
+(S1's and the output stage's terms, r_x tracking). This is the change kept.
+
 Drawn sec4 of revision 3
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
