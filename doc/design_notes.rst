@@ -1070,7 +1070,7 @@ passives with vdd at 1.08 V the chain's fc at 000/000 reads 125.9 MHz against 16
 (a PMOS follower with its bulk on its source, as the plan has for the output stage, needs
 the level plan redrawn with its upward shift), or a loop whose w_u does not carry a1 a2;
 then the sections refit at tt and the trim at every corner. None of this is built; the
-revision-3 cells are as in the trim table above.
+change kept is the next note's.
 
 Node 1's loads at 1 um
 ~~~~~~~~~~~~~~~~~~~~~~
