@@ -1100,7 +1100,10 @@ ff_cold     111/100      -1.82 %      1.76 %        +1.28 dB
 =========== ============ ============ ============= ==========
 
 fc now trims at three corners and gd_ripple holds at all four; ss_hot still ends at both
-banks' ends, 16.5 % low. The untrimmed fc reads -11.7 % at tt, -38.6 % at ss_cold, -51.6 %
+banks' ends, 16.5 % low. Node 1's resistance at DC hardly moves (the gain bench at tt,
+codes 011/100: 4.0 to 4.4 kohm against 3.5 to 4.0 kohm, the common gate still setting it),
+so the longer loads act above DC, through their conductance and capacitance at the signal
+frequencies; the two were not separated. The untrimmed fc reads -11.7 % at tt, -38.6 % at ss_cold, -51.6 %
 at ss_hot and +39.1 % at ff_cold: the filter's own spread over the corners is wider than the
 banks reach, and tt sits off the middle of their range. The passband gain is unchanged
 (S1's and the output stage's terms, r_x tracking). This is the change kept.
