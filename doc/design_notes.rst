@@ -1088,6 +1088,10 @@ four rounds of the sections bench: C1 of S2 159.0 to 72.6 fF, S3 218.2 to 129.9 
 386.6 to 308.0 fF; C2 of S2 127.1 to 145.6 fF, S3 68.7 to 84.1 fF, S4 at its 20 fF floor;
 S1's C 1242.6 fF): S2 171.5 MHz Q 0.532, S3 182.2 MHz Q 0.660, S4 205.0 MHz Q 1.028 (0.941
 before, since node 1's extra capacitance lets S4's C1 carry more of its Q), S1 168.4 MHz.
+After the refit, at codes 000/000, the fitted Q moves -11 %, -12 % and -17 % from tt to
+ss_hot and the chain's fc there is 0.53 of tt's (84.1 against 158.5 MHz); ctune's reach at
+node 1 shrinks with the fixed capacitance (S2 from 171.5 MHz at 011 to 211.4 MHz at 000 at
+tt, x1.23 against x1.34 before).
 The trim bench on these netlists (``make rev3sim BENCH=trim CORNER=NAME``, schematic sec4):
 
 =========== ============ ============ ============= ==========

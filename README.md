@@ -65,12 +65,14 @@ common gate on the constant-gm current with replica X sinks, S1 at -6.02 dB with
 an output stage at +6.02 dB) is built in `cells/rev3`, with each block benched alone at the
 seven corners (`make revision3`, `doc/revision3_blocks.rst`), the whole revision-3 filter's
 level table (`make levels REV=3`) and its sec4 drawn (`make layout3`). It is not yet the
-filter that the rows judge: on the schematic (`make rev3sim BENCH=trim CORNER=NAME`) it trims
-to +0.31, -0.14, -0.95 and +1.30 dB of passband gain at tt, ss_cold, ss_hot and ff_cold,
-misses fc at ss_hot, and its HD3 reads -38.0 dBc at tt and -31.7 dBc at ss_cold. Its
-biquads' fitted Q falls 12 to 20 % from tt to ss_hot, mostly through the followers B1 and B2
-and the growth of Gm3's lag (design notes, the droop at ss_hot); the design notes
-(revision-3 blocks) give each attempt, and `signoff/pending` what is open.
+filter that the rows judge: on the schematic (`make rev3sim BENCH=trim CORNER=NAME`, node 1's
+loads at 1 um) it trims to +0.32, +0.13, -0.93 and +1.28 dB of passband gain at tt, ss_cold,
+ss_hot and ff_cold, with fc within 1.9 % and gd_ripple at most 3.90 % except at ss_hot, where
+fc ends 16.5 % low at both banks' ends, and its HD3 reads HD3_TT dBc at tt and HD3_SSC dBc at
+ss_cold. Its biquads' fitted Q falls 11 to 17 % from tt to ss_hot, mostly through the
+followers B1 and B2, node 1 and the growth of Gm3's lag (design notes, the droop at ss_hot,
+node 1's loads at 1 um); the design notes (revision-3 blocks) give each attempt, and
+`signoff/pending` what is open.
 
 The Verilog-A model (`model/`, compiled by OpenVAF) carries each section's w0, Q, gain, a2,
 a3 and offset and the offset servo's rate and pole, all fitted by the model bench from block
