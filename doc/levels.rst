@@ -75,7 +75,7 @@ The levels and margins of each revision-3 block in its own bench, at rest and at
 half-swing peaks, at the seven corners, are in ``revision3_blocks.rst`` (``make
 revision3``). The table below is the dcchart bench on the whole revision-3 filter at the
 reset codes (``make levels REV=3``): every section sits at its planned level at the seven
-corners, with 18.6 mA of supply current at tt (22.3 mW). Its smallest section margin at
+corners, with 18.5 mA of supply current at tt (22.2 mW). Its smallest section margin at
 rest is 10 to 32 mV, under the 50 mV of the plan, and the margins at the signal peaks are
 in the block tables only.
 
