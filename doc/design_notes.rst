@@ -1151,4 +1151,6 @@ one DFT bin per harmonic over the same four periods, gives S1's output -52.1 dBc
 add in phase from S1 on and the output stage adds about 5 dB. S1 alone reads -53.4 dBc at tt
 and -45.5 dBc at ss_cold in its own bench, against the plan's -66 dBc, and the output stage
 alone -57.8 dBc at tt against -62 dBc: the half swing alone does not bring HD3 to -42 dBc
-while S1 and the output stage stay this far from their shares.
+while S1 and the output stage stay this far from their shares. With node 1's loads at 1 um and the banks
+refit (the same bench, ``make rev3sim BENCH=hd3 CORNER=NAME``) it reads -38.5 dBc at tt and
+-34.1 dBc at ss_cold (396.5 mVpp there).

@@ -68,7 +68,7 @@ level table (`make levels REV=3`) and its sec4 drawn (`make layout3`). It is not
 filter that the rows judge: on the schematic (`make rev3sim BENCH=trim CORNER=NAME`, node 1's
 loads at 1 um) it trims to +0.32, +0.13, -0.93 and +1.28 dB of passband gain at tt, ss_cold,
 ss_hot and ff_cold, with fc within 1.9 % and gd_ripple at most 3.90 % except at ss_hot, where
-fc ends 16.5 % low at both banks' ends, and its HD3 reads HD3_TT dBc at tt and HD3_SSC dBc at
+fc ends 16.5 % low at both banks' ends, and its HD3 reads -38.5 dBc at tt and -34.1 dBc at
 ss_cold. Its biquads' fitted Q falls 11 to 17 % from tt to ss_hot, mostly through the
 followers B1 and B2, node 1 and the growth of Gm3's lag (design notes, the droop at ss_hot,
 node 1's loads at 1 um); the design notes (revision-3 blocks) give each attempt, and
