@@ -26,7 +26,7 @@ integrating node, switched branches drawn beside their switches, 93,997 um2) and
 extracted (capacitance only) in every row; the other blocks are simulated from their
 schematics (`cells/*.spice`, with estimated wire loads). Codes are chosen by the trim rule
 at each corner. Every figure was printed by the whole `signoff run signoff/reef_delay.toml`
-of the clean-clone `.ci/run` at commit ddaa797, bench named in the table; the model rows
+of the clean-clone `.ci/run` at commit 984f195, bench named in the table; the model rows
 come from the Verilog-A model with parameters from block simulations of the same run.
 Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 85 C,
 wcs), ff_cold (1.32 V, -40 C, bcs). The datasheet (`doc/datasheet.rst`) has every row with
@@ -40,7 +40,7 @@ its margin, and the trim sweeps.
 | fc_untrimmed (%) | reported | trim | -1.9 | -7.6 | -31.7 | +43.4 | stretch |
 | gd_ripple (%) | at most 5 | trim | 2.11 | 3.38 | 1.57 | 2.07 | met |
 | passband_gain (dB) | within 0.5 | trim | +0.21 | -3.83 | -3.06 | +2.18 | missed away from tt |
-| hd3 (dBc) | at most -42 | hd3 | -40.5 | -27.6 | -29.1 | -45.2 | missed but at ff_cold |
+| hd3 (dBc, at 398.0 to 399.4 mVpp) | at most -42 | hd3 | -40.5 | -26.7 | -28.7 | -45.2 | missed but at ff_cold |
 | offset (mV, 3 sigma, 30 samples) | within 15 | offset | -7.6 to +3.8 | | | | met |
 | loop_pm (deg, worst loop) | at least 55 | stability | 79.5 | 77.8 | 83.2 | 74.1 | met |
 | pf_loop_gain | at most 0.8 | stability | 0.57 | 0.56 | 0.53 | 0.65 | met |
@@ -54,8 +54,10 @@ its margin, and the trim sweeps.
 | sec4 vos (mV, `signoff/sec4.toml`) | within 3 | sec4_row | 0.00 | 0.00 | | 0.00 | met (extracted sec4 alone) |
 
 The rows that are not met, and every part not built yet, are listed with their reasons in
-`signoff/pending`. The clean-clone `.ci/run` at ddaa797, with an empty HOME, took 17 min
-54 s of wall time on 8 cores and ended `SIGNOFF OPEN` (every failure on the pending list,
+`signoff/pending`. The clean-clone `.ci/run` at 984f195, with an empty HOME, took 47 min
+32 s of wall time on 8 cores (the hd3 bench at ss_cold alone 23 min: four transients of the
+extracted filter until its output reached 400 mVpp within 1 %) and ended `SIGNOFF OPEN`
+(every failure on the pending list,
 12 of 14 items met; both planted circuit faults caught: R9's on pf_loop_gain, and the
 model's, one half's R3 of S3 drawn longer, on model_hd2);
 `signoff run signoff/sec4.toml` ended `SIGNOFF PASS` with its layout fault caught.
