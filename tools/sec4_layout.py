@@ -459,9 +459,9 @@ PORTS = ['inp', 'inn', 'outp', 'outn', 'cmp', 'cmn', 'ct0', 'ct1', 'ct2', 'rt0',
 # revision 3 in the same floorplan. Gm3's fold is cascoded (xp6, its wide-swing gate xp7 with xm9 and C7) and its
 # node-2 sink cascode regulated (xm8 driven by xm10, xp8 and C10), and node 1's loads are 1 um long; C7 and C10
 # sit with C2, outside its units, so that no spine passes a node's capacitor row; xm9 mirrors the X sinks' line in
-# their row. Gm1's replica folds
-# through xd and xe, its X sink is one device on vbs; R4 gets its unswitched segment R4c from node 1 to R4m, where
-# the main bar and the branches hang, nearest the centre line (R4's main bar around it, A B [C D D C] B A).
+# their row. Gm1's replica folds through xd and xe, its X sink is one device on vbs; R4 gets its unswitched segment
+# R4c from node 1 to R4m, where the main bar and the branches hang, nearest the centre line (R4's main bar around
+# it, A B [C D D C] B A).
 if REV == 3:
     assert [r[0] for r in ROWS] == list('cnpnpnrnrpnccccc')
     R4M = base(*RB['r4'][0][0], 'r4m{h}', 'out{h}')
