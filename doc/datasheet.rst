@@ -15,8 +15,10 @@ Each transconductor converts voltage to current through an rppd resistor into th
 of a common-gate device, whose gate is driven by positive feedback from a replica, so that
 the source node stays still and the resistor sets the current. Every section is a pair of
 identical single-ended halves (pseudo-differential) with its own common-mode loop, and a
-continuous offset servo holds the output's DC difference. You set the corner with two
-static 3-bit codes, ctune and rtune, found by the trim procedure below.
+continuous offset servo holds the output's DC difference, so the filter is AC-coupled,
+with a high-pass corner near 20 kHz at tt (design notes, offset servo with too little
+loop gain) that moves with the corner. You set the corner with two static 3-bit codes,
+ctune and rtune, found by the trim procedure below.
 
 Block diagram
 -------------
@@ -97,12 +99,17 @@ best-case passives).
 Trim procedure
 --------------
 
-The kit's passive corners move RC by -19 to +21 %, so you trim each part once:
+The kit's passive corners move RC by -19 to +21 %, so you trim each part at the
+temperature and supply at which it runs:
 
 1. Set rtune to its reset code 3'b100 and step ctune through its eight codes; measure fc
    at each, read 3.01 dB below the gain at 1 MHz. Keep the ctune code whose fc is nearest
    100 MHz.
 2. At that ctune, step rtune through its eight codes and keep the one nearest 100 MHz.
+
+A code holds fc only near the temperature and supply at which it was found; a code found
+at 27 C and 1.2 V misses the 5 % fc window at the ends of the temperature and supply
+ranges, so trim again when they move.
 
 fc falls as either code rises. ctune scales every integrating capacitor from 0.592 to
 1.544 of nominal (3'b011 is nominal); rtune scales each biquad's R1, R3 and R4 together (S1's

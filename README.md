@@ -1,14 +1,15 @@
 # reef-delay
 
 reef-delay is a seventh-order linear-phase (Bessel) continuous-time low-pass filter with
-a 100 MHz corner, for the receive path of an optical link between the linear front end
-and the ADC. It is built in IHP SG13G2 from sg13_lv MOS devices, rppd resistors and
-cmim capacitors, and runs from 1.2 V. Each transconductor converts voltage to current
-through an rppd resistor into the source of a common-gate device, whose gate is driven by
-positive feedback from a replica so that the source node stays still. The filter is
-pseudo-differential: every section is a pair of identical single-ended halves with a
-common-mode feedback loop. Every section output rests at a ground-referenced 0.29 V,
-and the output stage lifts the pins to twice that level (see `doc/levels.rst`).
+a 100 MHz corner, AC-coupled below about 20 kHz by its offset servo, for the receive path
+of an optical link between the linear front end and the ADC. It is built in IHP SG13G2
+from sg13_lv MOS devices, rppd resistors and cmim capacitors, and runs from 1.2 V. Each
+transconductor converts voltage to current through an rppd resistor into the source of a
+common-gate device, whose gate is driven by positive feedback from a replica so that the
+source node stays still. The filter is pseudo-differential: every section is a pair of
+identical single-ended halves with a common-mode feedback loop. Every section output
+rests at a ground-referenced 0.29 V, and the output stage lifts the pins to twice that
+level (see `doc/levels.rst`).
 
 ```
             +------------------------ offset servo <------------------------+
