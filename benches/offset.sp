@@ -27,7 +27,7 @@ rlp outp 0 10k
 rln outn 0 10k
 .control
 * solve the operating point, then run a short transient from it
-* the servo corner is near 50 kHz, so the operating point is already the settled state
+* the servo's high-pass corner is near 20 kHz, so the operating point is already the settled state
 op
 let vosop = (v(outp) - v(outn)) * 1000
 echo "op: differential output $&vosop mV"
